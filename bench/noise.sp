@@ -1,0 +1,57 @@
+lobrf noise bench: select-referred DC noise margin of one bit
+* ============================================================================
+* noise.sp  both columns of a bit and the merge, selects swept
+* ============================================================================
+* All 32 read selects of the bit move together, in evaluate, with 1s stored
+* and both keepers active. The merge NAND output is the output.
+
+.include spice/lobrf_array.spice
+
+* ---------------------------------------------------------------- supplies
+VDD   VDD   0 {vdd}
+RDDP  VDD   VDDP 1     $ periphery rail with the header's on-resistance order
+VSS   VSS   0 0
+
+* ---------------------------------------------------------------- inputs
+VSEL  seldrv 0 0
+RSEL  seldrv sel 1k
+VPCH  pchb   0 {vdd}
+VWR   wr     0 0
+
+* ---------------------------------------------------------------- bit 0
+XC0 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
++ wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr
++ wr wr lbl0 pchb VDD VDDP VSS lobrf_column
+XC1 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
++ wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr
++ wr wr lbl1 pchb VDD VDDP VSS lobrf_column
+CLB0  lbl0 VSS 9f      $ bitline wire, estimate
+CLB1  lbl1 VSS 9f      $ bitline wire, estimate
+XM    lbl0 lbl1 VDDP VDDP VSS dout VDD VDDP VSS lobrf_merge
+CDO   dout VSS 20f
+
+* ---------------------------------------------------------------- stored 1s
+.nodeset v(lbl0)={vdd} v(lbl1)={vdd}
+.nodeset v(xc0.x0.q)={vdd}  v(xc0.x1.q)={vdd}  v(xc0.x2.q)={vdd}  v(xc0.x3.q)={vdd}
+.nodeset v(xc0.x4.q)={vdd}  v(xc0.x5.q)={vdd}  v(xc0.x6.q)={vdd}  v(xc0.x7.q)={vdd}
+.nodeset v(xc0.x8.q)={vdd}  v(xc0.x9.q)={vdd}  v(xc0.x10.q)={vdd} v(xc0.x11.q)={vdd}
+.nodeset v(xc0.x12.q)={vdd} v(xc0.x13.q)={vdd} v(xc0.x14.q)={vdd} v(xc0.x15.q)={vdd}
+.nodeset v(xc1.x0.q)={vdd}  v(xc1.x1.q)={vdd}  v(xc1.x2.q)={vdd}  v(xc1.x3.q)={vdd}
+.nodeset v(xc1.x4.q)={vdd}  v(xc1.x5.q)={vdd}  v(xc1.x6.q)={vdd}  v(xc1.x7.q)={vdd}
+.nodeset v(xc1.x8.q)={vdd}  v(xc1.x9.q)={vdd}  v(xc1.x10.q)={vdd} v(xc1.x11.q)={vdd}
+.nodeset v(xc1.x12.q)={vdd} v(xc1.x13.q)={vdd} v(xc1.x14.q)={vdd} v(xc1.x15.q)={vdd}
+
+.control
+op
+let top = v(vdd)
+let step = top / 200
+let back = -step
+set top = "$&top"
+set step = "$&step"
+set back = "$&back"
+dc vsel 0 $top $step
+wrdata noise_up.dat v(xm.nd)
+dc vsel $top 0 $back
+wrdata noise_down.dat v(xm.nd)
+.endc
+.end

@@ -1,0 +1,166 @@
+=====================================
+lobrf design review record
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed by reading before any circuit was drawn, and again in a
+second round. The table below keeps each failing case, its severity, the fix
+taken and the test or run of this project that covers it. Rows 1 to 13 come
+from the first round and rows 14 to 18 from the second. A run named here is a
+bench of signoff/lobrf.toml or a make target; a part that is not built yet is
+named as such and stays on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A synchronous sleep reset skipped the entry state, so a write launched
+       at the edge that sampled sleep was cut to a pulse, and falling-edge
+       state flops could turn the header and the discharge on together.
+     - serious
+     - The sequencer is a sleep state, two rising-edge flops and output
+       equations. An operation launched with sleep high is dropped whole, and
+       hdr and dis exclude each other by equation.
+     - make test-seq (every sleep pattern, from unknown states, with the delay
+       chain at both of its bounds); the macro bench's two sleep entries. The
+       logic bench around the model is not built yet.
+   * - 2
+     - The read launched at the edge that sampled sleep reached dout after
+       isolation had forced dout low, so the promised read was lost.
+     - serious
+     - The output latches and drivers sit on VDD with an enable gated by iso
+       and the read enable, so dout holds the last read through sleep.
+     - macro bench: every read is checked at the next rising edge, including
+       the last read before each sleep, and dout is checked at every edge of
+       both sleeps.
+   * - 3
+     - At power-up with sleep high and no clock, random state could leave the
+       clamps off and the header on; with the clock stopped low, sleep was
+       never taken.
+     - serious
+     - Sleep sets sleep_q at once while clk is low and drives iso, pch and the
+       header directly. The datasheet requires clk low during power-up.
+     - make test-seq (power-up case); macro bench powers up with clk low and
+       sleep high and sleeps once with the clock stopped low for 200 ns; sleep
+       bench.
+   * - 4
+     - Back-to-back writes at ff: new data reached the bitlines about 10 ps
+       before the old write select fell below threshold.
+     - serious
+     - The din, waddr and we latches reopen from the falling output of a
+       replica write driver.
+     - paths bench prints m_write_hold_ps at any corner; macro bench writes
+       back to back at every corner.
+   * - 5
+     - The read budget left no room for the merge and the output stage, so the
+       path came to 3.15 to 3.8 ns against 3.5 ns.
+     - serious
+     - The isolation gate left the read path and the stages were rebudgeted to
+       3.05 ns at ss.
+     - read_access row at every corner; paths bench prints t_read_ns.
+   * - 6
+     - The CI time did not fit its budget with five whole-macro runs.
+     - serious
+     - Short macro pattern, sleep bench started asleep, short power and fast
+       benches, faults aimed at short benches, -j chosen by memory, klu and
+       bypass checked against plain options.
+     - README section 4, with the measured run times and the comparison.
+   * - 7
+     - Ready fell into the decoder enable latch at the sampling edge.
+     - moderate
+     - Ready changes only while clk is low, or after an edge while the enable
+       latch is closed.
+     - make test-seq; macro bench counts every edge where ready and the read
+       disagree.
+   * - 8
+     - A one-cycle sleep pulse went through a full sleep and missed the wake
+       limit.
+     - moderate
+     - The output equations have no entry state, so a pulse wakes like any
+       other sleep.
+     - make test-seq (one-cycle pulse case).
+   * - 9
+     - dout floated in sleep because its driver sat on VDDP.
+     - moderate
+     - As row 2.
+     - sleep bench prints dout_changes; macro bench checks dout through both
+       sleeps.
+   * - 10
+     - The noise bench swept 16 selects with the other bitline precharged,
+       which overstates the margin.
+     - moderate
+     - The noise bench holds both columns of a bit and the merge, with 1s
+       stored and both keepers active, and sweeps all 32 selects together in
+       both directions.
+     - noise_margin and noise_margin_mismatch.
+   * - 11
+     - A replica pchb from a plain select driver released the precharge too
+       late at ff.
+     - moderate
+     - pchb is the OR of the gated clock and the replica driver output.
+     - paths bench prints m_pch_off_ps and m_pch_on_ps at any corner.
+   * - 12
+     - A header sized for a 50 mV drop leaked 13 uA hot, and a fixed gate slew
+       ended the wake ramp 2.8 times sooner at ff than at ss.
+     - moderate
+     - 400 um of hvt header sized by its ff leakage, 30 pF of VDDP decap, and a
+       gate driver slewed by a Miller capacitor. The header turns on at a
+       falling edge, so VDDP has 10 ns to settle.
+     - sleep_current, sleep_current_hot, wake_time; header bench and macro
+       bench print the VDDP drop and the wake inrush.
+   * - 13
+     - One-cycle sleeps left VDDP partly charged, so the wake was easier than
+       after a real frame.
+     - moderate
+     - One sleep of the macro bench stops clk low for 200 ns after the
+       discharge.
+     - macro bench.
+   * - 14
+     - The forced precharge released just after the waking edge, so a
+       periphery evaluate started in mid-cycle while the decoder latches
+       were closing on a changing write address.
+     - serious
+     - iso and pch release through a latch that is transparent while clk is
+       low, so they fall at the falling edge after awake rises.
+     - make test-seq (iso and pch fall only while clk is low); macro bench
+       requires every select to stay low in the cycle after each wake and
+       offers a stray write there, which a later read would expose.
+   * - 15
+     - With the clock stopped high, sleep was never taken, so the selects and
+       VDDP stayed up between frames.
+     - serious
+     - sleep_q is also set once sleep has outlasted a chain of kit delay
+       cells (3.9 ns at ff, 8.9 ns at ss, longer than an access).
+     - make test-seq (clock stopped high, at both delay bounds); macro bench
+       raises sleep while the clock is stopped high for 40 ns.
+   * - 16
+     - Words 0, 31, 10 and 21 exercise only half of the 3-to-8 predecoder, so
+       a decoder slip could leave dead words undetected.
+     - serious
+     - A transistor bench of both decoders and select drivers steps all 32
+       addresses in both banks and requires exactly the addressed select.
+     - decoder bench (decoder_select row of signoff/lobrf.toml).
+   * - 17
+     - Sleep falling just before a rising edge left VDDP 6.5 ns to settle
+       instead of 10 ns.
+     - moderate
+     - sleep_q clears only at a falling edge of clk; the worst wake is then
+       28.05 ns at the budgeted access time.
+     - make test-seq (sleep falling 1.5 ns before an edge); macro bench wakes
+       once with sleep falling 1.5 ns before an edge.
+   * - 18
+     - The write latches closed from the OR of the periphery clock and the
+       replica, about 0.7 ns after clk at ss, beyond the 0.5 ns hold.
+     - serious
+     - The write latch enable is the OR of clk, taken before the pch gate, and
+       the replica, so it closes from an early branch of clk.
+     - macro, fast and paths benches drive every input with 1.5 ns setup and
+       0.5 ns hold and hold the complement outside that window.
