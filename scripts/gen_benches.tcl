@@ -406,8 +406,8 @@ set write [dict get [lindex $edges 3] rise]
 set cell  xdut.xarr.xc0_0.x1
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
-append text [save_list [list v(xdut.pchb) v($cell.n) v(xdut.rsel2) v(xdut.wsel2) v(xdut.wle) \
-    v(xdut.pclk) v(xdut.rdec4) v(xdut.xmrg0.en) v(xdut.xmrg0.nd) v(xdut.wbl0_0)]]
+append text [save_list [concat [all_selects] [list v(xdut.pchb) v($cell.n) v(xdut.wle) \
+    v(xdut.pclk) v(xdut.rdec29) v(xdut.xmrg0.en) v(xdut.xmrg0.nd)]]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\nlet top = 2 * vh\n"
 append text "let hi = 0.75 * top\nlet lo = 0.2 * top\nlet near = 0.8 * top\n"
 append text [checks $edges]
@@ -436,9 +436,11 @@ meas tran nand_fall when v(xdut.xmrg0.nd)=$&near td=@READ@n fall=1
 let m_latch_ps = (nand_fall - latch_shut) * 1e12
 echo "m_latch_ps = $&m_latch_ps"
 
-* next read decode arrives after the domino foot is off
+* the address that enters when the read latches reopen (the complement of
+* word 2, held outside the setup and hold window) decodes after the domino
+* foot is off
 meas tran foot_off when v(xdut.pclk)=$&lo td=@READ@n fall=1
-meas tran next_dec when v(xdut.rdec4)=$&lo td=@READ@n rise=1
+meas tran next_dec when v(xdut.rdec29)=$&lo td=@READ@n rise=1
 let m_decode_ps = (next_dec - foot_off) * 1e12
 echo "m_decode_ps = $&m_decode_ps"
 

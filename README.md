@@ -39,7 +39,45 @@ keeper.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the figures of the first cut, all from schematic
+netlists (no layout is extracted yet) with estimated wire loads. Each was
+made by `signoff sim signoff/lobrf.toml BENCH --corner C` on this
+configuration, which runs the same decks as `signoff run` in CI. The
+specification's limit is given beside each row.
+
+| Row | Bench | tt | ss | ff | sf | fs | Limit |
+|---|---|---|---|---|---|---|---|
+| function (errors) | macro | 0 | 0 | 0 | 0 | 0 | 0 |
+| read access (ns) | macro | 0.974 | 1.498 | 0.738 | 1.205 | 0.913 | at most 3.5 |
+| wake to first read (ns) | macro | 22.49 | 23.01 | 22.25 | 22.72 | 22.43 | at most 30 |
+| VDDP drop, active (mV) | macro | 20.1 | 15.9 | 71.8 | 17.0 | 42.6 | none |
+| wake inrush (mA) | macro | 17.4 | 11.9 | 20.7 | 12.1 | 20.4 | none |
+| noise margin (VDD) | noise | | | 0.473 | | | at least 0.20 at ff |
+| noise margin, 10 mismatch samples (VDD) | noise | | | 0.461 worst | | | at least 0.20 at ff |
+| bitline droop, 1 us (mV) | droop | | | 0.046 | | | at most 20 at ff |
+| sleep current (nA) | sleep | 11.9 | | 1772 | | | at most 200 at tt; 5000 at ff (stretch) |
+| active power (mW) | power | 0.566 | | | | | at most 2 at tt |
+| errors at 150 MHz | fast | 0 | | | | | 0 at tt (stretch) |
+| wrong selects, all 32 addresses | decoder | 0 | 0 | 0 | | 0 | 0 |
+
+The paths bench measures the five races of the read and write paths on the
+whole macro. Each margin is the time between the two events of the race, at
+0.2 VDD for a falling select or rising upper-device gate, 0.75 VDD for pchb
+and 0.5 VDD for a latch enable. The table below gives its figures.
+
+| Margin (ps) | ff | fs |
+|---|---|---|
+| precharge off before the upper device conducts (m_pch_off_ps) | 155 | 179 |
+| precharge on after the read select is off (m_pch_on_ps) | 93 | 103 |
+| write latches reopen after the write select is off (m_write_hold_ps) | 108 | 118 |
+| output latch closed before the NAND output falls (m_latch_ps) | 295 | 351 |
+| next read decode after the domino foot is off (m_decode_ps) | 327 | 384 |
+
+The precharge-on margin at ff is short of the 100 ps that every race is
+designed for, and stays open on signoff/pending.
+
+The model, the logic bench, the flow and the column layout are not built
+yet; signoff/pending lists them with every other open item.
 
 ## 3 Use
 
@@ -56,4 +94,34 @@ lists every figure not yet met and every part not yet built.
 
 ## 4 Simulation cost
 
-SIMULATION_COST
+Every whole-macro deck holds about 5,000 transistors, and ngspice needs about
+3.8 GB of memory for one (resident size sampled during the runs). The first
+macro run did not finish within its 60-minute time-out: its step was capped at
+the 20 ps print step, and the default Sparse solver spent about 50 ms
+factoring each Newton iteration. The decks now cap the step at 200 ps, and
+the configuration runs ngspice with `klu bypass=1`.
+
+The table below gives the wall time of each bench on one core of this
+machine, from the `signoff sim` runs of section 2.
+
+| Bench | Corner | Options | Wall time | Peak memory |
+|---|---|---|---|---|
+| macro | tt | klu, bypass=1 | 11.6 min | 3.8 GB |
+| macro | ss | klu, bypass=1 | 11.7 min | 3.8 GB |
+| macro | ff, fs | klu, bypass=1 | 11.6 min | 3.8 GB |
+| macro | tt | plain | PLAIN_TT | 3.8 GB |
+| macro | ss | plain | PLAIN_SS | 3.8 GB |
+| fast | tt | klu, bypass=1 | 4.4 min | 3.8 GB |
+| power | tt | klu, bypass=1 | 3.4 min | 3.8 GB |
+| sleep | tt | klu, bypass=1 | 2.4 min | 3.8 GB |
+| paths | ff | klu, bypass=1 | 4.1 min | 3.8 GB |
+| decoder | fs | bench sets klu, bypass=1 | 9.1 min | 0.9 GB |
+| noise | ff, 1 + 10 samples | klu, bypass=1, -j 2 | 5.1 min | 0.4 GB |
+
+KLU_COMPARISON
+
+A macro run stays under 5 GB, so `make check` runs `signoff run` with -j 4.
+CI_TIME The specification aims at 30 minutes of CI; five whole-macro
+transistor runs of about 12 minutes each, with the decoder, noise and shorter
+whole-macro benches, take about 115 CPU minutes, so the aim is missed on 8
+cores at -j 4 and is recorded here as unmet.
