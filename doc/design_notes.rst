@@ -99,3 +99,12 @@ and the Sparse solver spent about 50 ms factoring each Newton iteration of
 the 5,000-transistor matrix. The decks now cap the step at 200 ps, and the
 sign-off configuration runs KLU with bypass=1 (section 4 of the README gives
 the comparison with plain options).
+
+1.12 Corner rows looked for a sequencer schematic
+-------------------------------------------------
+
+The first whole sign-off run simulated the macro at tt only. The rows held at
+every corner took the sequencer's schematic, which pointed at
+spice/lobrf_seq.spice, a file that does not exist because the sequencer is
+synthesised. The configuration now names the synthesised netlist in
+build/spice/ as the sequencer's schematic as well as its netlist.

@@ -110,7 +110,7 @@ machine, from the `signoff sim` runs of section 2.
 | macro | ss | klu, bypass=1 | 11.7 min | 3.8 GB |
 | macro | ff, fs | klu, bypass=1 | 11.6 min | 3.8 GB |
 | macro | tt | plain | 44.1 min | 3.8 GB |
-| macro | ss | plain | PLAIN_SS | 3.8 GB |
+| macro | ss | plain | 47.3 min | 3.8 GB |
 | fast | tt | klu, bypass=1 | 4.4 min | 3.8 GB |
 | power | tt | klu, bypass=1 | 3.4 min | 3.8 GB |
 | sleep | tt | klu, bypass=1 | 2.4 min | 3.8 GB |
@@ -122,7 +122,10 @@ KLU and bypass=1 were compared with plain options on the macro bench. At tt
 every figure moved by less than 0.03% (t_access_ns 0.97394 plain against
 0.97391, t_wake_ns 22.4864 against 22.4861, vddp_drop_mv 20.1447 against
 20.1494, i_inrush_ma 17.4042 against 17.4023, errors 0 in both), so they are
-enabled. KLU_SS
+enabled. At ss the largest move was 0.79% (vddp_drop_mv 15.8078 plain against
+15.9322), then 0.38% (t_access_ns 1.5036 against 1.4979), with t_wake_ns
+23.0155 against 23.0098, i_inrush_ma 11.8823 against 11.8848 and errors 0 in
+both, which also keeps every figure within 1%.
 
 A macro run stays under 5 GB, so `make check` runs `signoff run` with -j 4.
 CI_TIME The specification aims at 30 minutes of CI; five whole-macro
