@@ -61,17 +61,17 @@ for {set b 0} {$b < 8} {incr b} {
 }
 append out "\n* ---------------------------------------------------------------- wire estimates\n"
 for {set w 0} {$w < 32} {incr w} {
-    append out [format "%-10s %-8s VSS %s\n" CRS$w rsel$w $cap_select]
-    append out [format "%-10s %-8s VSS %s\n" CWS$w wsel$w $cap_select]
+    append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um select wire\n" CRS$w rsel$w $cap_select]
+    append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um select wire\n" CWS$w wsel$w $cap_select]
 }
 for {set b 0} {$b < 8} {incr b} {
     foreach parity {0 1} {
         foreach net [list lbl wbl wblb] {
-            append out [format "%-10s %-8s VSS %s\n" C[string toupper $net]${b}_$parity ${net}${b}_$parity $cap_bitline]
+            append out [format "%-10s %-8s VSS %-4s \$ estimate, 45 um bitline wire\n" C[string toupper $net]${b}_$parity ${net}${b}_$parity $cap_bitline]
         }
     }
 }
-append out [format "%-10s %-8s VSS %s\n" CPCHB pchb $cap_pchb]
+append out [format "%-10s %-8s VSS %-4s \$ estimate, 150 um pchb wire\n" CPCHB pchb $cap_pchb]
 append out "\n.ends lobrf_array\n"
 
 set handle [open [file join $root spice lobrf_array.spice] w]
@@ -114,8 +114,8 @@ for {set i 0} {$i < 8} {incr i} {
 for {set i 0} {$i < 16} {incr i} {
     append out [format "XWLN%-2d VSS  wrep VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  \$ as cell pass gate\n" $i]
 }
-append out [format "%-10s %-8s VSS %s\n" CRREP rrep $cap_select]
-append out [format "%-10s %-8s VSS %s\n" CWREP wrep $cap_select]
+append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um replica select wire\n" CRREP rrep $cap_select]
+append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um replica select wire\n" CWREP wrep $cap_select]
 append out "\n.ends lobrf\n"
 
 set handle [open [file join $root spice lobrf.spice] w]
