@@ -123,106 +123,186 @@ proc stimulus {edges sleep mode ramp} {
 
 # ---------------------------------------------------------------- checks
 # Expected contents follow the schedule: a write lands at an edge where ready
-# is designed high. A read is checked at the next rising edge, and dout must
-# hold its last read at every edge that performed no read.
-proc checks {edges} {
-    global sample ready_at
+# is designed high. Each edge becomes one row of a cycle table in the deck,
+# and one loop of the control language checks every row:
+#   edge_t     rising edge (s)
+#   next_t     next rising edge, where dout is sampled just before (s)
+#   ready_exp  level ready must have just before the edge
+#   dout_exp   word dout must show before the next edge, -1 where unknown
+#   timed      1 where every bit toggles, so access and hold are measured
+#   wake_t     sleep release whose first read this is, 0 for none (s)
+#   woke       1 at the edge where ready rises after a wake
+#   quiet      1 where no select may rise before the next edge
+proc cycle_table {edges} {
     set memory [dict create]
-    set held ""
-    set out "let errors = 0\nlet tacc = 0\nlet twake = 0\n"
+    set held -1
+    set columns {edge_t next_t ready_exp dout_exp timed wake_t woke quiet}
+    foreach column $columns { set $column {} }
+    set previous_ready 0
     set count [llength $edges]
     for {set k 0} {$k < $count - 1} {incr k} {
         set e    [lindex $edges $k]
-        set now  [dict get $e rise]
-        set next [dict get [lindex $edges [expr {$k + 1}]] rise]
         set read [dict get $e raddr]
-        set data [expr {[dict exists $memory $read] ? [dict get $memory $read] : ""}]
-        set exp  [dict get $e ready]
-
-        append out "\n* edge $k at $now ns\n"
-        append out "meas tran r$k find v(ready) at=[expr {$now - $ready_at}]n\n"
-        append out "let rdy = r$k gt vh\n"
-        if {$exp} { append out "let errors = errors + (rdy eq 0)\n" }
-        for {set b 0} {$b < 8} {incr b} {
-            append out "meas tran d${k}_$b find v(dout$b) at=[expr {$next - $sample}]n\n"
-        }
-        # read performed: compare with the word read
-        if {$data ne ""} {
-            append out "let miss = 0\n"
-            for {set b 0} {$b < 8} {incr b} {
-                append out "let miss = miss + ((d${k}_$b gt vh) ne [bit $data $b])\n"
-            }
-            append out "let errors = errors + rdy * (miss gt 0)\n"
-        }
-        # no read performed: dout holds
-        if {$held ne ""} {
-            append out "let drift = 0\n"
-            for {set b 0} {$b < 8} {incr b} {
-                append out "let drift = drift + ((d${k}_$b gt vh) ne [bit $held $b])\n"
-            }
-            append out "let errors = errors + (1 - rdy) * (drift gt 0)\n"
-        }
-        # access and wake time of a read that toggles every bit
-        if {$exp && $data ne "" && $held ne "" && ($data ^ $held) == 0xFF} {
-            append out "if rdy * (miss eq 0)\n"
-            append out "  meas tran k$k when v(clk)=\$&vh td=${now}n rise=1\n"
-            append out "  let last = 0\n"
-            for {set b 0} {$b < 8} {incr b} {
-                append out "  meas tran c${k}_$b when v(dout$b)=\$&vh td=${now}n cross=1\n"
-                append out "  let last = max(last, c${k}_$b)\n"
-            }
-            append out "  let tacc = max(tacc, last - k$k)\n"
-            if {[dict exists $e wake]} {
-                append out "  meas tran s$k when v(sleep)=\$&vh td=[expr {[dict get $e wake] - 0.5}]n fall=1\n"
-                append out "  let twake = max(twake, last - s$k)\n"
-            }
-            append out "else\n"
-            append out "  let tacc = 1e-6\n"
-            if {[dict exists $e wake]} { append out "  let twake = 1e-6\n" }
-            append out "end\n"
-        } elseif {[dict exists $e wake]} {
+        set on   [dict get $e ready]
+        set data [expr {$on && [dict exists $memory $read] ? [dict get $memory $read] : -1}]
+        if {$on} { set shown $data } else { set shown $held }
+        set toggles [expr {$on && $data >= 0 && $held >= 0 && ($data ^ $held) == 0xFF}]
+        if {[dict exists $e wake] && !$toggles} {
             error "edge $k: a first read after wake must toggle every bit"
         }
-        # no select may rise in a quiet cycle
-        if {[dict exists $e quiet]} {
-            for {set w 0} {$w < 32} {incr w} {
-                foreach bank {rsel wsel} {
-                    append out "meas tran q${k}_$bank$w max v(xdut.$bank$w) from=${now}n to=${next}n\n"
-                    append out "let errors = errors + (q${k}_$bank$w gt 0.2 * vh * 2)\n"
-                }
-            }
-        }
-        if {$exp} {
-            if {$data ne ""} { set held $data } else { set held "" }
+        set rises [expr {!$previous_ready && $on ? 1 : 0}]
+
+        lappend edge_t    [format %.6ge-9 [dict get $e rise]]
+        lappend next_t    [format %.6ge-9 [dict get [lindex $edges [expr {$k + 1}]] rise]]
+        lappend ready_exp $on
+        lappend dout_exp  [expr {$shown}]
+        lappend timed     $toggles
+        lappend wake_t    [expr {[dict exists $e wake] ? [format %.6ge-9 [dict get $e wake]] : 0}]
+        lappend woke      0
+        lappend quiet     [expr {[dict exists $e quiet] ? 1 : 0}]
+        # ready rises after the edge before the first ready edge
+        if {$rises && $k > 0} { lset woke end-1 1 }
+
+        if {$on} {
+            set held $shown
             if {[dict get $e we]} { dict set memory [dict get $e waddr] [dict get $e din] }
         }
+        set previous_ready $on
     }
-    append out "\necho \"errors = \$&errors\"\n"
-    append out "let t_access_ns = tacc * 1e9\n"
-    append out "echo \"t_access_ns = \$&t_access_ns\"\n"
+    set out "* ---------------------------------------------------------------- cycle table\n"
+    foreach column $columns {
+        append out [format "compose %-9s values [join [set $column] { }]\n" $column]
+    }
     return $out
 }
 
-# VDDP drop over every cycle that performs operations, and the peak supply
-# current around every release of the header.
-proc supply_figures {edges} {
-    set out "let gap = v(vdd) - v(xdut.vddp)\nlet draw = -i(vdd)\nlet drop = 0\nlet surge = 0\n"
-    set count [llength $edges]
-    for {set k 0} {$k < $count - 1} {incr k} {
-        set e [lindex $edges $k]
-        set next [dict get [lindex $edges [expr {$k + 1}]] rise]
-        if {[dict get $e ready]} {
-            append out "meas tran g$k max gap from=[dict get $e rise]n to=${next}n\n"
-            append out "let drop = max(drop, g$k)\n"
-        }
-        if {[dict exists $e quiet]} {
-            set from [dict get [lindex $edges [expr {$k - 1}]] rise]
-            append out "meas tran u$k max draw from=${from}n to=${next}n\n"
-            append out "let surge = max(surge, u$k)\n"
-        }
+proc selects {} {
+    set names {}
+    foreach bank {rsel wsel} {
+        for {set w 0} {$w < 32} {incr w} { lappend names $bank$w }
     }
-    append out "let vddp_drop_mv = drop * 1000\necho \"vddp_drop_mv = \$&vddp_drop_mv\"\n"
-    append out "let i_inrush_ma = surge * 1000\necho \"i_inrush_ma = \$&i_inrush_ma\"\n"
+    return $names
+}
+
+# dword is dout as a number, so one find compares all eight bits.
+proc checks {edges} {
+    global sample ready_at
+    set word {}
+    for {set b 0} {$b < 8} {incr b} { lappend word "[expr {1 << $b}] * (v(dout$b) gt vh)" }
+    set out [cycle_table $edges]
+    append out "\nlet dword = [join $word { + }]\n"
+    append out "let gap = v(vdd) - v(xdut.vddp)\nlet draw = -i(vdd)\n"
+    append out [string map [list @SAMPLE@ $sample @READY@ $ready_at @SELECTS@ [selects]] {
+* ---------------------------------------------------------------- checks
+let errors = 0
+let tacc = 0
+let thold = 1
+let twake = 0
+let tready = 0
+let drop = 0
+let surge = 0
+let k = 0
+while k < length(edge_t)
+  let t = edge_t[k]
+  let tn = next_t[k]
+  let t_look = t - @READY@e-9
+  let t_sample = tn - @SAMPLE@e-9
+  let t_from = t - 0.5e-9
+  let expected = dout_exp[k]
+
+  * ready before the edge, dout before the next edge
+  meas tran ready_level find v(ready) at=$&t_look
+  let ready_seen = ready_level gt vh
+  let errors = errors + (ready_seen ne ready_exp[k])
+  meas tran shown find dword at=$&t_sample
+  if expected ge 0
+    let errors = errors + (shown ne expected)
+  end
+
+  * access and hold of a correct read that toggles every bit
+  if timed[k]
+    if (shown eq expected) * ready_seen
+      meas tran clk_at when v(clk)=$&vh td=$&t_from rise=1
+      let first = 1
+      let last = 0
+      foreach bit 0 1 2 3 4 5 6 7
+        meas tran bit_at when v(dout$bit)=$&vh td=$&clk_at cross=1
+        let first = min(first, bit_at)
+        let last = max(last, bit_at)
+      end
+      let tacc = max(tacc, last - clk_at)
+      let thold = min(thold, first - clk_at)
+      if wake_t[k] gt 0
+        let t_release = wake_t[k] - 0.5e-9
+        meas tran release_at when v(sleep)=$&vh td=$&t_release fall=1
+        let twake = max(twake, last - release_at)
+      end
+    else
+      let tacc = 1e-6
+      let thold = 0
+      if wake_t[k] gt 0
+        let twake = 1e-6
+      end
+    end
+  end
+
+  * ready's delay and the header's inrush at the edge ready rises from
+  if woke[k]
+    meas tran clk_at when v(clk)=$&vh td=$&t_from rise=1
+    meas tran ready_up when v(ready)=$&vh td=$&clk_at rise=1
+    let tready = max(tready, ready_up - clk_at)
+    let t_before = t - 10e-9
+    meas tran draw_peak max draw from=$&t_before to=$&tn
+    let surge = max(surge, draw_peak)
+  end
+
+  * VDDP drop in every cycle that performs operations
+  if ready_exp[k]
+    meas tran gap_peak max gap from=$&t to=$&tn
+    let drop = max(drop, gap_peak)
+  end
+
+  * no select rises in a cycle that must do nothing
+  if quiet[k]
+    foreach sel @SELECTS@
+      meas tran sel_peak max v(xdut.$sel) from=$&t to=$&tn
+      let errors = errors + (sel_peak gt 0.4 * vh)
+    end
+  end
+  let k = k + 1
+end
+}]
+    return $out
+}
+
+proc report {names} {
+    set scale {t_access_ns {tacc 1e9} t_hold_ns {thold 1e9} t_wake_ns {twake 1e9}
+        t_ready_ns {tready 1e9} vddp_drop_mv {drop 1e3} i_inrush_ma {surge 1e3}}
+    set out "\necho \"errors = \$&errors\"\n"
+    foreach name $names {
+        lassign [dict get $scale $name] vector factor
+        append out "let $name = $vector * $factor\necho \"$name = \$&$name\"\n"
+    }
+    return $out
+}
+
+# VDDP must be empty before each sleep release, so every wake starts from
+# the state that a frame leaves behind.
+proc empty_checks {times} {
+    set out "\n* ---------------------------------------------------------------- empty VDDP\n"
+    append out "compose release_t values [join [lmap t $times {format %.6ge-9 $t}] { }]\n"
+    append out {let vddp_left = 0
+let k = 0
+while k < length(release_t)
+  let t = release_t[k] - 0.5e-9
+  meas tran left find v(xdut.vddp) at=$&t
+  let vddp_left = max(vddp_left, left)
+  let k = k + 1
+end
+let errors = errors + (vddp_left gt 0.1 * vh)
+let vddp_asleep_mv = vddp_left * 1e3
+echo "vddp_asleep_mv = $&vddp_asleep_mv"
+}
     return $out
 }
 
@@ -251,10 +331,11 @@ proc all_selects {} {
 }
 
 # ---------------------------------------------------------------- macro
-# Power-up asleep with clk low, wake, four writes and reads, a sleep with the
-# clock stopped high, a wake whose first cycle must do nothing, a second round
-# of writes and reads, a sleep with the clock stopped low for 200 ns, and a
-# wake with sleep falling 1.5 ns before an edge.
+# Power-up asleep with clk low, wake, four writes and reads, a sleep entered
+# and left while the clock is stopped high, a wake whose first cycle must do
+# nothing, a second round of writes and reads, a sleep risen 1.5 ns before an
+# edge whose operation must be dropped, the clock stopped low for 200 ns, and
+# a wake with sleep falling 1.5 ns before an edge.
 proc macro_schedule {} {
     global pattern inverse
     set p $pattern
@@ -271,27 +352,27 @@ proc macro_schedule {} {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
-    # clock stopped high for 40 ns after the last read; sleep rises meanwhile
+    # clock stopped high for 70 ns after the last read. Sleep rises 1 ns in,
+    # outlasts the sleep and discharge delays and the discharge itself, and
+    # falls 5 ns before the clock resumes with a falling edge.
     set stop [expr {$t - 10}]
-    lset e end [dict replace [lindex $e end] fall [expr {$stop + 40}]]
-    set t [expr {$stop + 45}]
+    set resume [expr {$stop + 70}]
+    lset e end [dict replace [lindex $e end] fall $resume]
     set sleep1 [expr {$stop + 1}]
-    lappend e [op rise $t fall [expr {$t+5}] raddr 0]
-    set wake1 [expr {$t + 1}]
-    set t [expr {$t + 10}]
+    set wake1 [expr {$resume - 5}]
+    set t [expr {$resume + 5}]
     # awake edge: its operation is dropped, and this stray write must not land
     lappend e [op rise $t fall [expr {$t+5}] we 1 waddr 10 din $n raddr 10 quiet 1]
     set t [expr {$t + 10}]
     # second round: reads alternate P and ~P; writes flip every word
-    set first [llength $e]
     foreach {we wa din ra} [list 1 31 $p 0  1 0 $n 21  1 21 $p 10  1 10 $n 0  0 0 0 31  0 0 0 10] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
-    lset e $first [dict merge [lindex $e $first] [dict create wake $wake1]]
-    set sleep2 [expr {$t - 10 + 1}]
-    # entry edge, then the clock stops low for 200 ns
-    lappend e [op rise $t fall [expr {$t+5}] raddr 21]
+    # sleep rises 1.5 ns before this edge, so its write of w21 and its read
+    # of w31 are dropped whole; the clock then stops low for 200 ns
+    set sleep2 [expr {$t - 1.5}]
+    lappend e [op rise $t fall [expr {$t+5}] we 1 waddr 21 din $n raddr 31 quiet 1]
     set t [expr {$t + 205}]
     # wake with sleep falling 1.5 ns before an edge
     set wake2 [expr {$t - 1.5}]
@@ -299,6 +380,7 @@ proc macro_schedule {} {
     set t [expr {$t + 10}]
     lappend e [op rise $t fall [expr {$t+5}] raddr 21 quiet 1]
     set t [expr {$t + 10}]
+    # w21 still holds P, because the write at the sleep edge was dropped
     foreach {we wa din ra} [list 1 31 $n 21  0 0 0 31] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
@@ -307,18 +389,18 @@ proc macro_schedule {} {
     lset e $first [dict merge [lindex $e $first] [dict create wake $wake2]]
     lappend e [op rise $t fall [expr {$t+5}] raddr 31]
     set sleep [list {0 1} [list [expr {20 + 1}] 0] [list $sleep1 1] [list $wake1 0] [list $sleep2 1] [list $wake2 0]]
-    return [list $e $sleep]
+    return [list $e $sleep [list $wake1 $wake2]]
 }
 
-lassign [macro_schedule] edges sleep
+lassign [macro_schedule] edges sleep releases
 set stop [expr {[dict get [lindex $edges end] rise] + 2}]
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
 append text [save_list [all_selects]]
-append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n"
+append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges]
-append text "let t_wake_ns = twake * 1e9\necho \"t_wake_ns = \$&t_wake_ns\"\n"
-append text [supply_figures $edges]
+append text [empty_checks $releases]
+append text [report {t_access_ns t_hold_ns t_wake_ns t_ready_ns vddp_drop_mv i_inrush_ma}]
 append text ".endc\n"
 write_deck macro "lobrf macro bench: pattern across two sleep and wake cycles" $text
 
@@ -351,8 +433,9 @@ set stop [expr {[dict get [lindex $edges end] rise] + 2}]
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
 append text [save_list [all_selects]]
-append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n"
+append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges]
+append text [report {t_access_ns t_hold_ns}]
 append text ".endc\n"
 write_deck fast "lobrf fast bench: the macro pattern at 150 MHz" $text
 
@@ -364,8 +447,9 @@ set to   [dict get [lindex $edges end] rise]
 set text [stimulus $edges $sleep plain 2]
 append text "\n.tran 20p [expr {$to + 1}]n 0 200p\n\n.control\n"
 append text [save_list [all_selects]]
-append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n"
+append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges]
+append text [report {}]
 append text "meas tran supply avg i(vdd) from=${from}n to=${to}n\n"
 append text "let p_active_mw = -supply * 2 * vh * 1000\n"
 append text "echo \"p_active_mw = \$&p_active_mw\"\n"
@@ -411,6 +495,7 @@ append text [save_list [concat [all_selects] [list v(xdut.pchb) v($cell.n) v(xdu
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\nlet top = 2 * vh\n"
 append text "let hi = 0.75 * top\nlet lo = 0.2 * top\nlet near = 0.8 * top\n"
 append text [checks $edges]
+append text [report {t_access_ns}]
 append text [string map [list @READ@ $read @WRITE@ $write @CELL@ $cell] {
 * precharge off before the upper device conducts
 meas tran pch_off when v(xdut.pchb)=$&hi td=@READ@n rise=1
