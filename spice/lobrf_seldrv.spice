@@ -80,8 +80,14 @@ XS31 dec31 sel31 pclk VDDP VSS lobrf_seldrv_stage
 XREP VDDP rep pclk VDDP VSS lobrf_seldrv_stage
 
 * ---------------------------------------------------------------- rep inverse
-XRIP repn rep VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ four small gates, a late fall of pchb and wle is safe
-XRIN repn rep VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ half the pfet after mobility
+* Three stages, so pchb and wle fall well after the slowest real select has
+* crossed 0.2 VDD even at fast and cold.
+XR1P rep1 rep  VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, delay stage on the replica
+XR1N rep1 rep  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XR2P rep2 rep1 VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, delay stage
+XR2N rep2 rep1 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum
+XRIP repn rep2 VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ four small gates, a late fall of pchb and wle is safe
+XRIN repn rep2 VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.50 l=0.15 ad=0.145  as=0.145  pd=1.58 ps=1.58  $ half the pfet after mobility
 
 * ---------------------------------------------------------------- pchb = pclk OR rep
 * Taken from pclkn, so pchb rises with pclk itself and ahead of every select.
