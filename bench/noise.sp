@@ -4,6 +4,9 @@ lobrf noise bench: select-referred DC noise margin of one bit
 * ============================================================================
 * All 32 read selects of the bit move together, in evaluate, with 1s stored
 * and both keepers active. The merge NAND output is the output.
+* The figure is the margin of the precharged bitline, which the nodesets
+* start every point on. A bitline once discharged stays low with its keeper
+* off, so the other branch has no unity-gain point and is not swept.
 
 .include spice/lobrf_array.spice
 
@@ -45,13 +48,9 @@ CDO   dout VSS 20f
 op
 let top = v(vdd)
 let step = top / 200
-let back = -step
 set top = "$&top"
 set step = "$&step"
-set back = "$&back"
 dc vsel 0 $top $step
 wrdata noise_up.dat v(xm.nd)
-dc vsel $top 0 $back
-wrdata noise_down.dat v(xm.nd)
 .endc
 .end

@@ -2,9 +2,10 @@
 # nmfind.tcl  unity-gain noise margin of the read select
 # ============================================================================
 #
-# usage: tclsh tools/nmfind.tcl [--vdd V] UP_FILE DOWN_FILE
+# usage: tclsh tools/nmfind.tcl [--vdd V] UP_FILE [DOWN_FILE]
 #
 # Each file holds one wrdata curve, select voltage and NAND output per line.
+# The margin is the worse of the curves given.
 # A relative file name is read from $SIGNOFF_DIR when that is set, because
 # signoff starts the post script in the project root and ngspice writes the
 # curves into the run folder.
@@ -28,8 +29,8 @@ while {[llength $argv] > 0} {
         lappend files $word
     }
 }
-if {[llength $files] != 2} {
-    fail "usage: tclsh tools/nmfind.tcl \[--vdd V\] UP_FILE DOWN_FILE"
+if {[llength $files] < 1 || [llength $files] > 2} {
+    fail "usage: tclsh tools/nmfind.tcl \[--vdd V\] UP_FILE \[DOWN_FILE\]"
 }
 if {$vdd eq "" && [info exists env(SIGNOFF_VDD)]} {
     set vdd $env(SIGNOFF_VDD)
@@ -124,15 +125,13 @@ proc unity_gain_input {path points} {
 # The deselected select sits at 0 V, so the margin is V_IL itself.
 set margin {}
 foreach direction {up down} path $files {
+    if {$path eq ""} break
     lassign [read_curve $path] path points
     check_sweep $path $points $direction $vdd
     dict set margin $direction [expr {([unity_gain_input $path $points] - 0.0) / $vdd}]
 }
 
-set nm_up   [dict get $margin up]
-set nm_down [dict get $margin down]
-set nm      [expr {min($nm_up, $nm_down)}]
-
-puts [format "nm_up_vdd = %.6g"   $nm_up]
-puts [format "nm_down_vdd = %.6g" $nm_down]
-puts [format "nm_vdd = %.6g"      $nm]
+dict for {direction value} $margin {
+    puts [format "nm_%s_vdd = %.6g" $direction $value]
+}
+puts [format "nm_vdd = %.6g" [tcl::mathfunc::min {*}[dict values $margin]]]

@@ -106,6 +106,10 @@ expect_figures "files in SIGNOFF_DIR" [list SIGNOFF_DIR $cases] \
     {--vdd 1.8 nmfind_up_060.dat nmfind_down_050.dat} \
     {nm_down_vdd 0.277778 nm_vdd 0.277778}
 
+expect_figures "up sweep alone" {} \
+    [list --vdd 1.8 [case_file up_060]] \
+    {nm_up_vdd 0.333333 nm_vdd 0.333333}
+
 # ---------------------------------------------------------------- bad inputs
 expect_failure "truncated sweep" {} \
     [list --vdd 1.8 [case_file up_truncated] [case_file down_050]] {truncated}
@@ -121,6 +125,15 @@ expect_failure "missing file" {} \
 
 expect_failure "empty file" {} \
     [list --vdd 1.8 [case_file empty] [case_file down_050]] {is empty}
+
+expect_failure "no curve" {} \
+    {--vdd 1.8} {usage}
+
+expect_failure "three curves" {} \
+    [list --vdd 1.8 [case_file up_050] [case_file down_050] [case_file down_060]] {usage}
+
+expect_failure "down sweep given as the only curve" {} \
+    [list --vdd 1.8 [case_file down_050]] {not up from}
 
 expect_failure "no VDD" {} \
     [list [case_file up_050] [case_file down_050]] {no VDD}
