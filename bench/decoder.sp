@@ -256,7 +256,7 @@ foreach name vready vwe vra0 vra1 vra2 vra3 vra4 vwa0 vwa1 vwa2 vwa3 vwa4
 end
 
 let stop = first + ncycle*period
-tran 20p $&stop
+tran 20p $&stop 0 200p
 
 * ---------------------------------------------------------------- select levels
 let vp     = v(vddp)[0]
