@@ -1,0 +1,7 @@
+[[corner]]
+name    = "ss_hot"
+process = "ss"
+
+[[corner]]
+name    = "ff_cold"
+process = "ff"
