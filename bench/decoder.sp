@@ -11,17 +11,17 @@ lobrf decoder and select driver bench
 .subckt read_select_load sel VDD VDDP VSS
 XN VSS  sel VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8  $ read pulldowns of the eight cells of a word
 XP VDDP sel VDDP VDD sky130_fd_pr__pfet_01v8     w=1.00 l=0.15 ad=0.29   as=0.29   pd=2.58 ps=2.58 m=8  $ stack node pfets of the same cells
-CW sel VSS 16f  $ estimate, 80 um of select wire
+CW sel VSS 26f  $ estimate, drawn segments of 16 columns at 1.54 fF and driver wire
 .ends read_select_load
 
 .subckt write_select_load sel VSS
 XN VSS sel VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16  $ two pass gates in each of the eight cells
-CW sel VSS 16f  $ estimate, 80 um of select wire
+CW sel VSS 30f  $ estimate, drawn segments of 16 columns at 1.82 fF and driver wire
 .ends write_select_load
 
 .subckt precharge_load pchb VDD VDDP VSS
 XP VDDP pchb VDDP VDD sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=16  $ bitline precharge pfets of the 16 columns
-CW pchb VSS 30f  $ estimate, 150 um of wire
+CW pchb VSS 19f  $ estimate, drawn segments of 16 columns at 0.69 fF and 70 um of wire
 .ends precharge_load
 
 * ============================================================================

@@ -28,8 +28,6 @@ XC0 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
 XC1 sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel sel
 + wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr wr
 + wr wr lbl1 pchb VDD VDDP VSS lobrf_column
-CLB0  lbl0 VSS 9f      $ bitline wire, estimate
-CLB1  lbl1 VSS 9f      $ bitline wire, estimate
 XM    lbl0 lbl1 VDDP VDDP VSS dout VDD VDDP VSS lobrf_merge
 CDO   dout VSS 20f
 

@@ -32,9 +32,16 @@ proc banner {name text} {
 }
 
 # ---------------------------------------------------------------- wire estimates
-set cap_select   16f  ;# 80 um select line
-set cap_bitline  9f   ;# 16 cells at about 2.8 um pitch
-set cap_pchb     30f  ;# 150 um across 16 columns
+# The drawn column carries its bitlines and each select's segment across its
+# own cell (1.54 fF rsel, 1.82 fF wsel at the 5.48 um column pitch). These
+# estimates cover the rest of each line: the eight segments across the other
+# word's columns, taken as equal to the drawn ones, and about 10 um of wire
+# from the driver. A replica carries a whole select line of wire.
+set cap_rsel      14f  ;# 8 x 1.54 fF and 1 fF of driver wire
+set cap_wsel      16f  ;# 8 x 1.82 fF and 1 fF of driver wire
+set cap_rsel_rep  26f  ;# 16 x 1.54 fF and 1 fF of driver wire
+set cap_wsel_rep  30f  ;# 16 x 1.82 fF and 1 fF of driver wire
+set cap_pchb      8f   ;# 70 um from the read driver bank to the array's NAND end
 
 # ---------------------------------------------------------------- array
 set bit_ports {}
@@ -61,17 +68,10 @@ for {set b 0} {$b < 8} {incr b} {
 }
 append out "\n* ---------------------------------------------------------------- wire estimates\n"
 for {set w 0} {$w < 32} {incr w} {
-    append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um select wire\n" CRS$w rsel$w $cap_select]
-    append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um select wire\n" CWS$w wsel$w $cap_select]
+    append out [format "%-10s %-8s VSS %-4s \$ estimate, other word's columns and driver wire\n" CRS$w rsel$w $cap_rsel]
+    append out [format "%-10s %-8s VSS %-4s \$ estimate, other word's columns and driver wire\n" CWS$w wsel$w $cap_wsel]
 }
-for {set b 0} {$b < 8} {incr b} {
-    foreach parity {0 1} {
-        foreach net [list lbl wbl wblb] {
-            append out [format "%-10s %-8s VSS %-4s \$ estimate, 45 um bitline wire\n" C[string toupper $net]${b}_$parity ${net}${b}_$parity $cap_bitline]
-        }
-    }
-}
-append out [format "%-10s %-8s VSS %-4s \$ estimate, 150 um pchb wire\n" CPCHB pchb $cap_pchb]
+append out [format "%-10s %-8s VSS %-4s \$ estimate, wire from the driver bank\n" CPCHB pchb $cap_pchb]
 append out "\n.ends lobrf_array\n"
 
 set handle [open [file join $root spice lobrf_array.spice] w]
@@ -114,8 +114,8 @@ for {set i 0} {$i < 8} {incr i} {
 for {set i 0} {$i < 16} {incr i} {
     append out [format "XWLN%-2d VSS  wrep VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  \$ as cell pass gate\n" $i]
 }
-append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um replica select wire\n" CRREP rrep $cap_select]
-append out [format "%-10s %-8s VSS %-4s \$ estimate, 80 um replica select wire\n" CWREP wrep $cap_select]
+append out [format "%-10s %-8s VSS %-4s \$ estimate, a whole select line of wire\n" CRREP rrep $cap_rsel_rep]
+append out [format "%-10s %-8s VSS %-4s \$ estimate, a whole select line of wire\n" CWREP wrep $cap_wsel_rep]
 append out "\n.ends lobrf\n"
 
 set handle [open [file join $root spice lobrf.spice] w]
