@@ -108,3 +108,69 @@ every corner took the sequencer's schematic, which pointed at
 spice/lobrf_seq.spice, a file that does not exist because the sequencer is
 synthesised. The configuration now names the synthesised netlist in
 build/spice/ as the sequencer's schematic as well as its netlist.
+
+1.13 Precharge-on race short at ff
+----------------------------------
+
+pchb fell 92.8 ps after the read select crossed 0.2 VDD at ff, short of the
+100 ps every race is designed for, because the replica's inverse was a single
+inverter. Two minimum inverters now stand ahead of it, so pchb and the
+write-latch enable both fall later. The paths bench at ff (schematic column)
+then gave 133.1 ps for the precharge-on race and 149.1 ps for the write hold,
+against 92.8 ps and 108 ps before.
+
+1.14 Decoder bench capped at 20 ps steps
+----------------------------------------
+
+The decoder bench ran its transient as `tran 20p stop`, which caps every step
+at the 20 ps print step, as note 1.11 found for the macro decks. It took
+4.1 minutes at fs on this machine. With a 200 ps cap it takes 1.3 minutes, and
+the select delays move by less than 1% (t_rsel_ns 0.3587 against 0.3564,
+t_wsel_ns 0.3406 against 0.3378, errors 0 in both, `signoff sim` at fs).
+
+1.15 Cycle table read as one expression
+---------------------------------------
+
+The first cycle table of the generated benches marked an unknown word as -1.
+ngspice's compose reads its list of values as one expression, so
+`-1 -1 -1 90` became three entries shorter, and the checks indexed past its
+end. Unknown words are now 256, and the generator keeps every entry
+non-negative.
+
+1.16 Stopped-high sleep left VDDP charged
+-----------------------------------------
+
+The reworked macro bench enters and leaves a sleep while the clock is stopped
+high. On the first-cut sequencer at tt, VDDP was still 1.85 V when sleep fell,
+because the discharge waited for a rising edge, and ready was already high at
+the first edge after the clock resumed, so that edge's stray write landed.
+The sequencer now clears awake whenever sleep_q is high and turns the
+discharge on from a delayed sleep_q (design review row 19).
+
+1.17 Column layout under the kit's rules
+----------------------------------------
+
+The kit's device generators draw at the origin whatever the box, so each
+device size is drawn once in its own cell, placed by its origin and
+flattened in place, which also lets neighbours share a diffusion contact. An
+lvt gate needs 0.415 um to a regular gate along a diffusion (lvtn.3b), so the
+pitch of M1 to the NOR's nfet is 0.57 um. Poly contacts need 0.235 um from
+p diffusion and taps and 0.19 um from n diffusion, which set the contact
+rows. The generator's own n-well reaches 0.31 um past a pfet, so the cell's
+well starts 0.35 um below the pfet row to avoid a notch. Tap and via cuts on
+a shared rail are centred on the cell edge, so a mirrored neighbour's cuts
+coincide with them. The keeper's 1.5 um gate needed a strap as wide as its
+contact pad to avoid a poly notch.
+
+lbl first ran beside the wblb track and coupled 6.5 fF of its 17.4 fF to it,
+so a write could push the bitline of a read. The VSS strap now runs between
+them, which leaves 0.53 fF of coupling.
+
+1.18 Probes through the levels above a drawn column
+---------------------------------------------------
+
+`signoff` renames a probe of a drawn cell's inner net when the cell is
+instantiated in the deck itself (v(xcol.x0.q) becomes v(xcol.x0_q)), but not
+through the array and top levels, which the macro decks include. The paths
+bench therefore probes the upper read gate by its extracted name,
+v(xdut.xarr.xc0_0.x1_n).

@@ -128,14 +128,16 @@ proc stimulus {edges sleep mode ramp} {
 #   edge_t     rising edge (s)
 #   next_t     next rising edge, where dout is sampled just before (s)
 #   ready_exp  level ready must have just before the edge
-#   dout_exp   word dout must show before the next edge, -1 where unknown
+#   dout_exp   word dout must show before the next edge, 256 where unknown
+# compose reads a list of numbers as one expression, so no entry may be
+# negative: -1 -1 would be read as -2.
 #   timed      1 where every bit toggles, so access and hold are measured
 #   wake_t     sleep release whose first read this is, 0 for none (s)
 #   woke       1 at the edge where ready rises after a wake
 #   quiet      1 where no select may rise before the next edge
 proc cycle_table {edges} {
     set memory [dict create]
-    set held -1
+    set held 256
     set columns {edge_t next_t ready_exp dout_exp timed wake_t woke quiet}
     foreach column $columns { set $column {} }
     set previous_ready 0
@@ -144,9 +146,9 @@ proc cycle_table {edges} {
         set e    [lindex $edges $k]
         set read [dict get $e raddr]
         set on   [dict get $e ready]
-        set data [expr {$on && [dict exists $memory $read] ? [dict get $memory $read] : -1}]
+        set data [expr {$on && [dict exists $memory $read] ? [dict get $memory $read] : 256}]
         if {$on} { set shown $data } else { set shown $held }
-        set toggles [expr {$on && $data >= 0 && $held >= 0 && ($data ^ $held) == 0xFF}]
+        set toggles [expr {$on && $data < 256 && $held < 256 && ($data ^ $held) == 0xFF}]
         if {[dict exists $e wake] && !$toggles} {
             error "edge $k: a first read after wake must toggle every bit"
         }
@@ -215,7 +217,7 @@ while k < length(edge_t)
   let ready_seen = ready_level gt vh
   let errors = errors + (ready_seen ne ready_exp[k])
   meas tran shown find dword at=$&t_sample
-  if expected ge 0
+  if expected lt 256
     let errors = errors + (shown ne expected)
   end
 
@@ -256,9 +258,11 @@ while k < length(edge_t)
     let surge = max(surge, draw_peak)
   end
 
-  * VDDP drop in every cycle that performs operations
+  * VDDP drop in every cycle that performs operations, over its first
+  * 10 ns, because a sleep may follow with the clock stopped
   if ready_exp[k]
-    meas tran gap_peak max gap from=$&t to=$&tn
+    let t_end = min(tn, t + 10e-9)
+    meas tran gap_peak max gap from=$&t to=$&t_end
     let drop = max(drop, gap_peak)
   end
 
@@ -487,10 +491,12 @@ lassign [short_schedule 10.0 [list 1 0 $p 21  1 2 $n 0  1 4 $p 2  1 6 $n 4  0 0 
 set stop [expr {[dict get [lindex $edges end] rise] + 2}]
 set read  [dict get [lindex $edges 4] rise]
 set write [dict get [lindex $edges 3] rise]
+# The column is simulated as its extraction, where the cell's inner nets
+# are flattened (x1.n becomes x1_n).
 set cell  xdut.xarr.xc0_0.x1
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
-append text [save_list [concat [all_selects] [list v(xdut.pchb) v($cell.n) v(xdut.wle) \
+append text [save_list [concat [all_selects] [list v(xdut.pchb) v(${cell}_n) v(xdut.wle) \
     v(xdut.pclk) v(xdut.rdec29) v(xdut.xmrg0.en) v(xdut.xmrg0.nd)]]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\nlet top = 2 * vh\n"
 append text "let hi = 0.75 * top\nlet lo = 0.2 * top\nlet near = 0.8 * top\n"
@@ -499,7 +505,7 @@ append text [report {t_access_ns}]
 append text [string map [list @READ@ $read @WRITE@ $write @CELL@ $cell] {
 * precharge off before the upper device conducts
 meas tran pch_off when v(xdut.pchb)=$&hi td=@READ@n rise=1
-meas tran upper_on when v(@CELL@.n)=$&lo td=@READ@n rise=1
+meas tran upper_on when v(@CELL@_n)=$&lo td=@READ@n rise=1
 let m_pch_off_ps = (upper_on - pch_off) * 1e12
 echo "m_pch_off_ps = $&m_pch_off_ps"
 
