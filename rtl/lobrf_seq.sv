@@ -16,14 +16,18 @@ module lobrf_seq (
   logic sleep_set;
   logic sleep_q;
   logic awake;
-  logic dis_q;
+  logic dis_late;
   logic iso_hold;
+  logic hdr_next;
+  logic dis_next;
+  logic clamp_next;
+  logic ready_next;
 
   // Sleep state
   // Sleep is taken at once while clk is low, or once it has outlasted an
   // access when the clock is stopped high. Sleep_q is cleared only at a
   // falling edge to give VDDP a full cycle before the address latches open.
-  lobrf_seq_delay delay (.a(sleep), .x(sleep_late));
+  lobrf_seq_delay sleep_delay (.a(sleep), .x(sleep_late));
 
   assign sleep_set = sleep & (~clk | sleep_late);
 
@@ -31,22 +35,49 @@ module lobrf_seq (
     if (sleep_set) sleep_q <= 1'b1;
     else           sleep_q <= sleep;
 
-  // Wake and discharge flops
-  always_ff @(posedge clk) begin
-    awake <= ~sleep_q;
-    dis_q <= sleep_q;
-  end
+  // Wake flop
+  // Awake is cleared at once by sleep_q, so a sleep taken and left with the
+  // clock stopped high still needs a rising edge after sleep_q clears.
+  always_ff @(posedge clk or posedge sleep_q)
+    if (sleep_q) awake <= 1'b0;
+    else         awake <= 1'b1;
 
+  // Discharge delay
+  lobrf_seq_dis_delay dis_delay (.a(sleep_q), .x(dis_late));
+
+  // Clamp hold
   // The clamps and the forced precharge release at the falling edge after
-  // awake rises, to keep an evaluate from starting in mid-cycle.
+  // awake rises, to keep an evaluate from starting in mid-cycle. Sleep_q
+  // sets the latch so that it already holds at the falling edge that clears
+  // sleep_q.
   always_latch
-    if (~clk) iso_hold <= ~awake;
+    if (sleep_q)   iso_hold <= 1'b1;
+    else if (~clk) iso_hold <= ~awake;
 
-  // Outputs
-  assign hdr   = ~sleep_q;
-  assign dis   = dis_q & sleep_q;
-  assign iso   = sleep_q | iso_hold;
-  assign pch   = sleep_q | iso_hold;
-  assign ready = awake & ~sleep_q;
+  // Output logic
+  assign hdr_next   = ~sleep_q;
+  assign dis_next   = sleep_q & dis_late;
+  assign clamp_next = sleep_q | iso_hold;
+  assign ready_next = awake & ~sleep_q;
+
+  // Output buffers
+  // hdr drives about 90 fF of driver gate, most of it the long-channel
+  // pull-down, and the header follows at its own slew, so buf_4 is enough.
+  sky130_fd_sc_hd__buf_4 hdr_buffer   (.A(hdr_next),   .X(hdr));
+
+  // dis drives the 20 um discharge gate, about 40 fF with its wire. The
+  // discharge itself takes more than 10 ns, so buf_2 is enough.
+  sky130_fd_sc_hd__buf_2 dis_buffer   (.A(dis_next),   .X(dis));
+
+  // iso and pch each drive one small hvt inverter and a short wire, about
+  // 7 fF. They lie on the path from a late sleep to the clamps, and buf_2
+  // is faster there than buf_1 with a smaller input.
+  sky130_fd_sc_hd__buf_2 iso_buffer   (.A(clamp_next), .X(iso));
+  sky130_fd_sc_hd__buf_2 pch_buffer   (.A(clamp_next), .X(pch));
+
+  // ready drives the 20 fF pin load, six enable gates of the two decoders
+  // (about 9 fF) and about 30 fF of wire. buf_4 takes it from clk to ready
+  // in 0.8 ns at ss, and a larger pin load adds about 0.4 ns per 100 fF.
+  sky130_fd_sc_hd__buf_4 ready_buffer (.A(ready_next), .X(ready));
 
 endmodule

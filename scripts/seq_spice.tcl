@@ -78,61 +78,121 @@ foreach line [split [read_text $kit_path] \n] {
     }
 }
 
-# ---------------------------------------------------------------- instances
-set instances {}
-set used      {}
-set nets      {}
+# ---------------------------------------------------------------- Yosys netlist
+# Yosys writes every module kept in the hierarchy (the delay chains) as a
+# .SUBCKT, and the top level as bare instances outside any .SUBCKT.
+set modules      [dict create]
+set module_order {}
+set scope_lines  [dict create "" {}]
+set current      ""
 foreach line [split [read_text $yosys_path] \n] {
     set line [string trim $line]
     if {$line eq "" || [string index $line 0] eq "*"} {
+        continue
+    }
+    if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line -> module ports]} {
+        if {$current ne ""} {
+            fail "module $module starts inside module $current"
+        }
+        if {[dict exists $modules $module] || $module eq "lobrf_seq"} {
+            fail "module $module is written twice"
+        }
+        set ports [regexp -all -inline {\S+} $ports]
+        if {[llength $ports] == 0} {
+            fail "module $module has no port"
+        }
+        dict set modules $module $ports
+        dict set scope_lines $module {}
+        lappend module_order $module
+        set current $module
+        continue
+    }
+    if {[regexp -nocase {^\.ends\M} $line]} {
+        if {$current eq ""} {
+            fail ".ENDS outside a module in $yosys_path"
+        }
+        set current ""
         continue
     }
     set fields [regexp -all -inline {\S+} $line]
     if {[string toupper [string index $line 0]] ne "X" || [llength $fields] < 3} {
         fail "unexpected line in $yosys_path: $line"
     }
-    set name  [lindex $fields 0]
-    set cell  [lindex $fields end]
-    set conns [lrange $fields 1 end-1]
+    dict lappend scope_lines $current $line
+}
+if {$current ne ""} {
+    fail "module $current has no .ENDS"
+}
 
-    if {![dict exists $yosys_ports $cell]} {
-        fail "no port order for cell $cell ($name)"
-    }
-    if {![dict exists $kit_ports $cell]} {
-        fail "cell $cell ($name) is not in $kit_path"
-    }
-    set order [dict get $yosys_ports $cell]
-    if {[llength $order] != [llength $conns]} {
-        fail "$name has [llength $conns] nets, $cell has [llength $order] ports"
-    }
+# ---------------------------------------------------------------- instances
+# Kit cells are put into the kit's port order with their supplies. A kept
+# module keeps its own order, with VDD and VSS appended.
+set used {}
+proc map_scope {scope} {
+    global node_source yosys_ports kit_ports modules supply_map used
+    set node_source [dict create]
+    set instances {}
+    set nets      [dict create]
+    foreach line [dict get $::scope_lines $scope] {
+        set fields [regexp -all -inline {\S+} $line]
+        set name  [lindex $fields 0]
+        set cell  [lindex $fields end]
+        set conns [lrange $fields 1 end-1]
 
-    set by_port [dict create]
-    foreach port $order net $conns {
-        dict set by_port $port [node_name $net]
-    }
-    set mapped {}
-    foreach port [dict get $kit_ports $cell] {
-        if {[dict exists $by_port $port]} {
-            lappend mapped [dict get $by_port $port]
-            dict unset by_port $port
-        } elseif {[dict exists $supply_map $port]} {
-            lappend mapped [dict get $supply_map $port]
+        if {[dict exists $modules $cell]} {
+            set order [dict get $modules $cell]
+            if {[llength $order] != [llength $conns]} {
+                fail "$name has [llength $conns] nets, $cell has [llength $order] ports"
+            }
+            set mapped {}
+            foreach net $conns {
+                lappend mapped [node_name $net]
+            }
+            lappend mapped VDD VSS
         } else {
-            fail "pin $port of $cell ($name) is not connected"
+            if {![dict exists $yosys_ports $cell]} {
+                fail "no port order for cell $cell ($name)"
+            }
+            if {![dict exists $kit_ports $cell]} {
+                fail "cell $cell ($name) is not in $::kit_path"
+            }
+            set order [dict get $yosys_ports $cell]
+            if {[llength $order] != [llength $conns]} {
+                fail "$name has [llength $conns] nets, $cell has [llength $order] ports"
+            }
+
+            set by_port [dict create]
+            foreach port $order net $conns {
+                dict set by_port $port [node_name $net]
+            }
+            set mapped {}
+            foreach port [dict get $kit_ports $cell] {
+                if {[dict exists $by_port $port]} {
+                    lappend mapped [dict get $by_port $port]
+                    dict unset by_port $port
+                } elseif {[dict exists $supply_map $port]} {
+                    lappend mapped [dict get $supply_map $port]
+                } else {
+                    fail "pin $port of $cell ($name) is not connected"
+                }
+            }
+            if {[dict size $by_port] > 0} {
+                fail "pin [dict keys $by_port] of $cell ($name) is not in the kit subcircuit"
+            }
+            if {$cell ni $used} {
+                lappend used $cell
+            }
+        }
+
+        lappend instances "$name [join $mapped] $cell"
+        foreach net $mapped {
+            dict set nets $net 1
         }
     }
-    if {[dict size $by_port] > 0} {
-        fail "pin [dict keys $by_port] of $cell ($name) is not in the kit subcircuit"
-    }
-
-    lappend instances "$name [join $mapped] $cell"
-    foreach net $mapped {
-        dict set nets $net 1
-    }
-    if {$cell ni $used} {
-        lappend used $cell
-    }
+    return [list $instances $nets]
 }
+
+lassign [map_scope ""] instances nets
 if {[llength $instances] == 0} {
     fail "no instance in $yosys_path"
 }
@@ -140,6 +200,24 @@ foreach port $top_ports {
     if {![dict exists $nets $port]} {
         fail "port $port is not connected in $yosys_path"
     }
+}
+
+set module_text ""
+foreach module $module_order {
+    lassign [map_scope $module] module_instances module_nets
+    set ports {}
+    foreach port [dict get $modules $module] {
+        set node [node_name $port]
+        if {![dict exists $module_nets $node]} {
+            fail "port $port of module $module is not connected"
+        }
+        lappend ports $node
+    }
+    append module_text "\n.subckt $module [join $ports] VDD VSS\n"
+    foreach instance $module_instances {
+        append module_text "$instance\n"
+    }
+    append module_text ".ends $module\n"
 }
 
 # ---------------------------------------------------------------- output
@@ -150,6 +228,7 @@ foreach instance $instances {
     append text "$instance\n"
 }
 append text ".ends lobrf_seq\n"
+append text $module_text
 
 append text "\n* kit cells used, copied from sky130_fd_sc_hd.spice\n"
 foreach cell [lsort $used] {

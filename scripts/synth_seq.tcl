@@ -11,8 +11,12 @@ file mkdir $out
 
 # Read
 read_liberty -lib $liberty
-read_verilog -sv rtl/lobrf_seq_delay.sv rtl/lobrf_seq.sv
+read_verilog -sv rtl/lobrf_seq_delay.sv rtl/lobrf_seq_dis_delay.sv rtl/lobrf_seq.sv
 hierarchy -check -top lobrf_seq
+
+# The delay chains stay modules of their own, so that a model can replace
+# each and the flow can find their cells.
+setattr -mod -set keep_hierarchy 1 lobrf_seq_delay lobrf_seq_dis_delay
 
 # Generic synthesis
 synth -top lobrf_seq -flatten

@@ -1,0 +1,13 @@
+* ============================================================================
+* hier_port.spice  kept module whose output port is left open
+* ============================================================================
+
+.SUBCKT lobrf_seq_delay a x
+X0 t a sky130_fd_sc_hd__inv_1
+X1 t u sky130_fd_sc_hd__buf_1
+.ENDS lobrf_seq_delay
+
+X0 hdr clk sleep sky130_fd_sc_hd__nand2_1
+X1 dis iso sky130_fd_sc_hd__inv_1
+X2 pch ready sky130_fd_sc_hd__buf_1
+X3 sleep late lobrf_seq_delay
