@@ -48,7 +48,9 @@ set bit_ports {}
 for {set b 0} {$b < 8} {incr b} {
     lappend bit_ports wbl${b}_0 wblb${b}_0 wbl${b}_1 wblb${b}_1 lbl${b}_0 lbl${b}_1
 }
-set array_ports [concat [bus rsel 32] [bus wsel 32] $bit_ports pchb VDD VDDP VSS]
+# The supplies come first: ngspice substitutes a parameter for any node name
+# past the hundredth port that matches one, so a VDD there would float.
+set array_ports [concat VDD VDDP VSS pchb [bus rsel 32] [bus wsel 32] $bit_ports]
 
 set out [banner lobrf_array.spice "16 x 16 cells, sixteen local bitlines"]
 append out "\n.subckt lobrf_array\n[wrap $array_ports]\n"
@@ -97,7 +99,7 @@ append out "XWDEC\n[wrap [concat wle we ready [bus waddr 5] [bus wdec 32] wen VD
 append out "XWDRV\n[wrap [concat clk pch [bus wdec 32] [bus wsel 32] wrep wpclk wpchb wle VDDP VSS lobrf_seldrv]]\n"
 
 append out "\n* ---------------------------------------------------------------- array\n"
-append out "XARR\n[wrap [concat [bus rsel 32] [bus wsel 32] $bit_ports pchb VDD VDDP VSS lobrf_array]]\n"
+append out "XARR\n[wrap [concat $array_ports lobrf_array]]\n"
 
 append out "\n* ---------------------------------------------------------------- bits\n"
 for {set b 0} {$b < 8} {incr b} {
