@@ -174,3 +174,49 @@ instantiated in the deck itself (v(xcol.x0.q) becomes v(xcol.x0_q)), but not
 through the array and top levels, which the macro decks include. The paths
 bench therefore probes the upper read gate by its extracted name,
 v(xdut.xarr.xc0_0.x1_n).
+
+1.19 Array VDD floated in every whole-macro run
+-----------------------------------------------
+
+The array subcircuit had 116 ports with VDD at the 114th. ngspice substitutes
+a parameter for a node name past the hundredth port when the name matches
+one, and signoff defines the parameter vdd, so the array's VDD became a
+floating node named {vdd}. The storage pfets and the n-wells of every cell
+had no supply, written cells held their data only as charge from the pass
+gates, and a cell that was never written sat with both nodes near 0 V. Reads
+still passed at tt, which hid the fault in the first cut. At ss, with the
+extracted column, the first read of a word written one cycle earlier
+returned a 1 for a 0, because qb reached only VDD minus a threshold through
+its pass gate. A 116-port test subcircuit reproduced the substitution from
+102 ports on. The array now lists VDD, VDDP, VSS and pchb first, and the macro
+bench requires every written cell it probes to hold at least 0.9 VDD between
+its storage nodes at the end of the run (storage_split_vdd).
+
+1.20 Discharge left to a rising edge, and a short wake
+------------------------------------------------------
+
+With the clock stopped high, awake and the discharge flop were updated only
+at rising edges, so a sleep taken and left during the stop skipped the wake
+and VDDP floated. awake is now cleared whenever sleep_q is high, and the
+discharge turns on from sleep_q through its own delay chain. A plain chain
+still held its high level after a wake shorter than its delay, so the
+discharge came back at once on the next sleep. Every stage now ANDs with a
+buffered copy of sleep_q, and twelve gate stages ahead of the eight delay
+cells stay low for longer than the delay cells take to empty (0.75 ns
+against 0.54 ns at ff). Seven delay stages first left 0.87 ns at ff between
+the header turning off and the discharge turning on; eight give 1.29 ns.
+
+1.21 Clamp latch raced sleep_q at the waking edge
+-------------------------------------------------
+
+Once awake cleared without a clock, the latch that holds the clamps until a
+falling edge had to change at the same falling edge that clears sleep_q. The
+latch is now also set directly by sleep_q, so it already holds when sleep_q
+falls.
+
+1.22 Icarus could not annotate a gate with joined inputs
+--------------------------------------------------------
+
+An AND gate of the discharge chain first had both inputs on sleep_q, and
+Icarus refused the SDF path of its second input. The first gate now takes
+sleep_q directly on one input and its buffered copy on the other.

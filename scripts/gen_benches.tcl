@@ -279,6 +279,33 @@ end
     return $out
 }
 
+# Every written cell must hold full rails on its storage nodes at the end,
+# so a storage supply that does not reach the cells cannot pass on charge
+# alone. The column is simulated as its extraction (x0.q becomes x0_q).
+proc storage_checks {cells} {
+    set nodes {}
+    foreach cell $cells { lappend nodes ${cell}_q ${cell}_qb }
+    set out "\n* ---------------------------------------------------------------- storage levels\n"
+    append out "* Nodes come in pairs, q then qb of one cell.\n"
+    append out "let split_min = 2 * vh\nlet pair_start = 1\n"
+    append out "foreach node [join $nodes { }]\n"
+    append out {  let level = v(xdut.xarr.$node)
+  let final = level[length(level) - 1]
+  if pair_start
+    let held = final
+    let pair_start = 0
+  else
+    let split_min = min(split_min, abs(held - final))
+    let pair_start = 1
+  end
+end
+let errors = errors + (split_min lt 1.8 * vh)
+let storage_split_vdd = split_min / (2 * vh)
+echo "storage_split_vdd = $&storage_split_vdd"
+}
+    return $out
+}
+
 proc report {names} {
     set scale {t_access_ns {tacc 1e9} t_hold_ns {thold 1e9} t_wake_ns {twake 1e9}
         t_ready_ns {tready 1e9} vddp_drop_mv {drop 1e3} i_inrush_ma {surge 1e3}}
@@ -400,10 +427,13 @@ lassign [macro_schedule] edges sleep releases
 set stop [expr {[dict get [lindex $edges end] rise] + 2}]
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
-append text [save_list [all_selects]]
+set written {xc0_0.x0 xc7_0.x0 xc0_1.x15 xc7_1.x15 xc0_0.x5 xc7_1.x10}
+append text [save_list [concat [all_selects] [lmap c $written {string cat v(xdut.xarr. $c _q)}] \
+    [lmap c $written {string cat v(xdut.xarr. $c _qb)}]]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges]
 append text [empty_checks $releases]
+append text [storage_checks $written]
 append text [report {t_access_ns t_hold_ns t_wake_ns t_ready_ns vddp_drop_mv i_inrush_ma}]
 append text ".endc\n"
 write_deck macro "lobrf macro bench: pattern across two sleep and wake cycles" $text
