@@ -43,6 +43,18 @@ set cap_rsel_rep  26f  ;# 16 x 1.54 fF and 1 fF of driver wire
 set cap_wsel_rep  30f  ;# 16 x 1.82 fF and 1 fF of driver wire
 set cap_pchb      8f   ;# 70 um from the read driver bank to the array's NAND end
 
+# Periphery nets of the top level carry their gates already; these cover the
+# wire, at about 0.1 fF/um with neighbours, along the 90 um NAND end of the
+# array or across to the header and the sequencer.
+set periphery_wires {
+    pclk   20f  "90 um to the eight output latches and 130 um along the driver bank"
+    ren    9f   "90 um to the eight output latches"
+    wle    10f  "100 um to the eight write drivers and the write decoder"
+    iso    15f  "150 um to the 64 select clamps and the eight latches"
+    pch    3f   "30 um to the two clock gates"
+    ready  15f  "150 um to both decoders and the pin"
+}
+
 # ---------------------------------------------------------------- array
 set bit_ports {}
 for {set b 0} {$b < 8} {incr b} {
@@ -105,6 +117,11 @@ append out "\n* ----------------------------------------------------------------
 for {set b 0} {$b < 8} {incr b} {
     append out "XMRG$b lbl${b}_0 lbl${b}_1 pclk ren iso dout$b VDD VDDP VSS lobrf_merge\n"
     append out "XWRD$b din$b wle wbl${b}_0 wblb${b}_0 wbl${b}_1 wblb${b}_1 VDDP VSS lobrf_wrdrv\n"
+}
+
+append out "\n* ---------------------------------------------------------------- periphery wire estimates\n"
+foreach {net cap reason} $periphery_wires {
+    append out [format "%-10s %-8s VSS %-4s \$ estimate, %s\n" CW[string toupper $net] $net $cap $reason]
 }
 
 append out "\n* ---------------------------------------------------------------- replica loads\n"
