@@ -135,10 +135,13 @@ proc stimulus {edges sleep mode ramp} {
 #   wake_t     sleep release whose first read this is, 0 for none (s)
 #   woke       1 at the edge where ready rises after a wake
 #   quiet      1 where no select may rise before the next edge
-proc cycle_table {edges} {
+#   active_end end of the window for the VDDP drop (s): the next edge, 10 ns
+#              on, or 3 ns after sleep rises in the cycle, because the sleep
+#              delay keeps the header on for at least 3.9 ns after that
+proc cycle_table {edges sleep} {
     set memory [dict create]
     set held 256
-    set columns {edge_t next_t ready_exp dout_exp timed wake_t woke quiet}
+    set columns {edge_t next_t ready_exp dout_exp timed wake_t woke quiet active_end}
     foreach column $columns { set $column {} }
     set previous_ready 0
     set count [llength $edges]
@@ -162,6 +165,13 @@ proc cycle_table {edges} {
         lappend wake_t    [expr {[dict exists $e wake] ? [format %.6ge-9 [dict get $e wake]] : 0}]
         lappend woke      0
         lappend quiet     [expr {[dict exists $e quiet] ? 1 : 0}]
+        set now  [dict get $e rise]
+        set stop [expr {min([dict get [lindex $edges [expr {$k + 1}]] rise], $now + 10)}]
+        foreach change [lrange $sleep 1 end] {
+            lassign $change time level
+            if {$level && $time > $now && $time < $stop} { set stop [expr {min($stop, $time + 3)}] }
+        }
+        lappend active_end [format %.6ge-9 $stop]
         # ready rises after the edge before the first ready edge
         if {$rises && $k > 0} { lset woke end-1 1 }
 
@@ -187,11 +197,11 @@ proc selects {} {
 }
 
 # dword is dout as a number, so one find compares all eight bits.
-proc checks {edges} {
+proc checks {edges sleep} {
     global sample ready_at
     set word {}
     for {set b 0} {$b < 8} {incr b} { lappend word "[expr {1 << $b}] * (v(dout$b) gt vh)" }
-    set out [cycle_table $edges]
+    set out [cycle_table $edges $sleep]
     append out "\nlet dword = [join $word { + }]\n"
     append out "let gap = v(vdd) - v(xdut.vddp)\nlet draw = -i(vdd)\n"
     append out [string map [list @SAMPLE@ $sample @READY@ $ready_at @SELECTS@ [selects]] {
@@ -258,10 +268,9 @@ while k < length(edge_t)
     let surge = max(surge, draw_peak)
   end
 
-  * VDDP drop in every cycle that performs operations, over its first
-  * 10 ns, because a sleep may follow with the clock stopped
+  * VDDP drop in every cycle that performs operations
   if ready_exp[k]
-    let t_end = min(tn, t + 10e-9)
+    let t_end = active_end[k]
     meas tran gap_peak max gap from=$&t to=$&t_end
     let drop = max(drop, gap_peak)
   end
@@ -431,7 +440,7 @@ set written {xc0_0.x0 xc7_0.x0 xc0_1.x15 xc7_1.x15 xc0_0.x5 xc7_1.x10}
 append text [save_list [concat [all_selects] [lmap c $written {string cat v(xdut.xarr. $c _q)}] \
     [lmap c $written {string cat v(xdut.xarr. $c _qb)}]]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
-append text [checks $edges]
+append text [checks $edges $sleep]
 append text [empty_checks $releases]
 append text [storage_checks $written]
 append text [report {t_access_ns t_hold_ns t_wake_ns t_ready_ns vddp_drop_mv i_inrush_ma}]
@@ -468,7 +477,7 @@ set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
 append text [save_list [all_selects]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
-append text [checks $edges]
+append text [checks $edges $sleep]
 append text [report {t_access_ns t_hold_ns}]
 append text ".endc\n"
 write_deck fast "lobrf fast bench: the macro pattern at 150 MHz" $text
@@ -482,7 +491,7 @@ set text [stimulus $edges $sleep plain 2]
 append text "\n.tran 20p [expr {$to + 1}]n 0 200p\n\n.control\n"
 append text [save_list [all_selects]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
-append text [checks $edges]
+append text [checks $edges $sleep]
 append text [report {}]
 append text "meas tran supply avg i(vdd) from=${from}n to=${to}n\n"
 append text "let p_active_mw = -supply * 2 * vh * 1000\n"
@@ -530,7 +539,7 @@ append text [save_list [concat [all_selects] [list v(xdut.pchb) v(${cell}_n) v(x
     v(xdut.pclk) v(xdut.rdec29) v(xdut.xmrg0.en) v(xdut.xmrg0.nd)]]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\nlet top = 2 * vh\n"
 append text "let hi = 0.75 * top\nlet lo = 0.2 * top\nlet near = 0.8 * top\n"
-append text [checks $edges]
+append text [checks $edges $sleep]
 append text [report {t_access_ns}]
 append text [string map [list @READ@ $read @WRITE@ $write @CELL@ $cell] {
 * precharge off before the upper device conducts
