@@ -2,8 +2,9 @@
 # crossed_table.tcl  tables of the crossed-corner bench figures
 # ============================================================================
 # Usage: tclsh scripts/crossed_table.tcl CONFIG RUN_FOLDER...
-# Each RUN_FOLDER is the --out folder of one signoff sim call. A bench that
-# did not run or did not print a figure shows as such in its cell.
+# Each RUN_FOLDER is the --out folder of one signoff sim call. Figures come
+# from each run's run.log and, for a bench with a post script, its post.log.
+# A bench that did not run or did not print a figure shows as such.
 
 proc fail {message} {
     puts stderr "crossed_table: $message"
@@ -52,11 +53,10 @@ foreach run $runs {
         foreach corner $corners {
             set log [file join $folder $corner run.log]
             if {![file isdirectory [file join $folder $corner]]} continue
-            if {[file isfile $log]} {
-                set found [read_figures $log]
-            } else {
-                set found [dict create]
-            }
+            set found [dict create]
+            if {[file isfile $log]} { set found [read_figures $log] }
+            set post [file join $folder $corner post.log]
+            if {[file isfile $post]} { set found [dict merge $found [read_figures $post]] }
             set cells {}
             foreach name $names {
                 if {[dict exists $found $name]} {

@@ -26,10 +26,12 @@ proc report {name ok detail} {
 }
 
 # ---------------------------------------------------------------- known answer
-# droop at both corners in the configuration's order, decoder at ss_hot alone
-# with its wsel delay missing from the log
+# noise from its post script's log, droop at both corners in the
+# configuration's order, decoder at ss_hot alone with its wsel delay missing
 lassign [run_table [list $cases/corners.toml $cases/run]] code output
 set expected [list \
+    "| noise | nm_vdd |" \
+    "| ss_hot | 0.4725 |" \
     "| droop | droop_mv |" \
     "| ss_hot | 0.0457 |" \
     "| ff_cold | 12.5 |" \
