@@ -8,7 +8,8 @@ lobrf design review record
 The plan was reviewed by reading before any circuit was drawn, and again in a
 second round. The table below keeps each failing case, its severity, the fix
 taken and the test or run of this project that covers it. Rows 1 to 13 come
-from the first round and rows 14 to 18 from the second. A run named here is a
+from the first round, rows 14 to 18 from the second, and rows 19 to 27 from
+the review of the first cut. A run named here is a
 bench of signoff/lobrf.toml or a make target; a part that is not built yet is
 named as such and stays on signoff/pending.
 
@@ -164,3 +165,78 @@ named as such and stays on signoff/pending.
        the replica, so it closes from an early branch of clk.
      - macro, fast and paths benches drive every input with 1.5 ns setup and
        0.5 ns hold and hold the complement outside that window.
+   * - 19
+     - Sleep entered and left with the clock stopped high: awake stayed set,
+       the discharge waited for a rising edge, so VDDP floated, and ready rose
+       at the first falling edge while VDDP was still ramping.
+     - serious
+     - awake clears whenever sleep_q is high, and the discharge turns on from
+       sleep_q through a second delay chain, with no clock edge, once the
+       header is off. The chain is cleared as soon as sleep_q falls, so a
+       short wake never leaves a stale high level in it.
+     - make test-seq (sleep rising and falling with the clock stopped high and
+       low, and the short wake); macro bench, whose stopped-high sleep lasts
+       70 ns, must find VDDP below 5% of VDD at each sleep release, and checks
+       ready and every read after the wake. The logic bench around the model
+       is not built yet.
+   * - 20
+     - The plan's cost figure of 2.3 CPU minutes per 10 ns of macro transient
+       was five times the measured one.
+     - moderate
+     - The budget uses the measured figures.
+     - README section 4 records CI's wall time and CPU minutes by part.
+   * - 21
+     - No transistor bench raised sleep 1.5 ns before a rising edge, so an
+       operation there could be launched and then cut by the clamps.
+     - moderate
+     - The macro bench raises its second sleep 1.5 ns before an edge that
+       presents a write and a read, both of which must be dropped whole.
+     - function_corners: ready must be low at that edge, no select may rise
+       in its cycle, dout must keep the last read, and the word it would have
+       written is read back unchanged after the wake. The flow's constraints
+       are not built yet.
+   * - 22
+     - Tracks for the other word's selects drawn in the column would hold
+       nets that its schematic lacks.
+     - moderate
+     - The column holds only its schematic's nets, with room kept for the
+       other word's tracks. The select estimates of the level above are
+       recomputed from the drawn pitch.
+     - lvs of signoff/lobrf_column.toml; README section 5 lists the
+       estimates that remain.
+   * - 23
+     - The kit's Verilog models of the delay cells carry no delay, so the
+       model would take sleep at once with the clock stopped high.
+     - moderate
+     - The sleep delay and the discharge delay are each a leaf module of kit
+       cells, and bench/seq_delay.sp measures both in SPICE.
+     - make test-seq runs at both measured delay bounds. The model and the
+       logic bench are not built yet.
+   * - 24
+     - ready left the sequencer from a nor2_1 and rose 2.5 ns after the clock
+       at ss.
+     - moderate
+     - Every sequencer output leaves through a kit buffer sized for its load.
+     - macro bench prints t_ready_ns at every corner.
+   * - 25
+     - dout returns to the precharged level at the start of every read of a
+       1, so it is not held from one read to the next.
+     - moderate
+     - The output hold time is a figure of its own beside the access time.
+     - macro bench prints t_hold_ns, the earliest crossing of any dout bit
+       after a read edge. The model and the datasheet are not built yet.
+   * - 26
+     - The noise bench's down sweep repeated its up sweep.
+     - minor
+     - The bench sweeps from the precharged bitline only, which is the
+       specification's case, and says so. A discharged bitline stays low with
+       its keeper off and has no unity-gain point.
+     - noise bench; make test-nmfind keeps both sweep orders.
+   * - 27
+     - The precharge-on race had 92.8 ps at ff.
+     - moderate
+     - pchb and the write-latch enable fall two gate delays later, after a
+       replica whose wire load is a whole drawn select line.
+     - own rows race_precharge_off, race_precharge_on, race_write_hold,
+       race_output_latch and race_next_decode at ff and fs, at least 100 ps;
+       make crossed runs the paths bench fast and cold.
