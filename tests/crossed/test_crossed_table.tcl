@@ -5,8 +5,7 @@
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set script [file join $root scripts crossed_table.tcl]
 set cases  [file join $root tests cases crossed]
-set passed 0
-set failed 0
+source [file join $root tests tally.tcl]
 
 proc run_table {arguments} {
     global script
@@ -14,16 +13,6 @@ proc run_table {arguments} {
     return [list $code $output]
 }
 
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
 
 # ---------------------------------------------------------------- known answer
 # noise from its post script's log, droop at both corners in the
@@ -51,5 +40,4 @@ lassign [run_table [list $cases/corners.toml]] code output
 report "no run folder" [expr {$code != 0 && [string match "*usage*" $output]}] $output
 
 # ---------------------------------------------------------------- summary
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

@@ -5,8 +5,7 @@
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set finder [file join $root tools nmfind.tcl]
 set cases  [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join $root tests tally.tcl]
 
 # Curves in tests/cases, 0 to 1.8 V in 10 mV steps, output clipped to 0..1.8 V:
 #   nmfind_up_050, nmfind_down_050          vout = vin^2, unity gain at 0.5 V
@@ -41,16 +40,6 @@ proc run_finder {settings arguments} {
     return [list $code $output $stderr]
 }
 
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
 
 # ---------------------------------------------------------------- cases
 # expected: figure names and values, each to be matched within 1%
@@ -148,5 +137,4 @@ expect_failure "no unity-gain point" {} \
     [list --vdd 1.8 [case_file up_flat] [case_file down_050]] {no unity-gain point}
 
 # ---------------------------------------------------------------- summary
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

@@ -5,8 +5,7 @@
 set root   [file normalize [file join [file dirname [info script]] .. ..]]
 set bench  [file join $root bench write.sp]
 set cases  [file join $root tests cases]
-set passed 0
-set failed 0
+source [file join $root tests tally.tcl]
 
 # Cases in tests/cases drive wsel0 and the storage nodes of word 0 with
 # straight ramps at VDD = 1.8 V. Edges are at 5, 15 and 25 ns, and the bench
@@ -84,16 +83,6 @@ proc run_case {name table} {
     return [list $code $output]
 }
 
-proc report {name ok detail} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name: $detail"
-    }
-}
 
 # ---------------------------------------------------------------- cases
 # expected: figure names and values in ns or counts, each within 2 ps + 0.5%
@@ -172,5 +161,4 @@ expect_no_figures "table with a value of 2" known {0 2 1} {must alternate}
 expect_no_figures "table starting at the stored value" known {1 0 1} {must alternate}
 
 # ---------------------------------------------------------------- summary
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary
