@@ -220,3 +220,17 @@ falls.
 An AND gate of the discharge chain first had both inputs on sleep_q, and
 Icarus refused the SDF path of its second input. The first gate now takes
 sleep_q directly on one input and its buffered copy on the other.
+
+1.23 Noise sweep started on the discharged branch when cold
+-----------------------------------------------------------
+
+The first `make crossed` run could not measure the noise margin at tt, ff and
+sf at 1.98 V, -40 C and at ff at 1.62 V, -40 C. The DC sweep's operating
+point fell back to gmin stepping, which left every cell at its trip point
+(q and qb both 0.88 V) and the bitlines discharged, so the NAND output never
+fell and the finder found no unity-gain point. Nodesets on qb, the stack
+nodes and the keeper gates did not change that. The bench now precharges the
+bitlines and stores the 1s as initial conditions and ramps the selects at
+5 mV/ns, dropping the first 10 ns while the released conditions settle. It
+gave 0.4763 VDD at ff, 1.98 V, 100 C against 0.4725 VDD from the DC sweep, and
+a margin at every crossing.
