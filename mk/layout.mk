@@ -12,12 +12,12 @@ all: $(LAYOUT_GDS)
 
 layout: $(LAYOUT_GDS)
 
-# Magic goes on to its prompt after a script error, so stdin is closed and the
-# GDS is removed first: only a finished script leaves one.
+# Magic goes on to its prompt after a script error, so it reads an empty
+# stdin, and the GDS is removed first: only a finished script leaves one.
 $(LAYOUT_GDS): layout/lobrf_column.tcl
 	@mkdir -p $(LAYOUT_BUILD)
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lobrf_column.tcl < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
+	true | magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/lobrf_column.tcl > $(LAYOUT_BUILD)/magic.log 2>&1
 	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/magic.log; echo "layout script failed, see $(LAYOUT_BUILD)/magic.log"; exit 1; }
 
 # ---------------------------------------------------------------- picture

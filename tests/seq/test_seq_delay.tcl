@@ -49,18 +49,9 @@ proc run_case {name params} {
 }
 
 # ---------------------------------------------------------------- checks
-set passed 0
-set failed 0
+source [file join [file dirname [file dirname [file normalize [info script]]]] tally.tcl]
 
-proc check {name ok message} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL  $name: $message"
-    }
-}
+proc check {name ok message} { report $name $ok $message }
 
 proc expect_value {name figures figure want} {
     if {![dict exists $figures $figure]} {
@@ -97,5 +88,4 @@ check no_sleep_late [expr {![dict exists $figures t_sleep_delay_ns]}] \
     "t_sleep_delay_ns printed without a sleep delay edge"
 expect_value no_sleep_late $figures t_dis_delay_ns 3.0
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

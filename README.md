@@ -239,7 +239,7 @@ part not yet built.
 A whole-macro deck with the extracted column holds about 5,500 transistors.
 The macro bench at ss took 9.5 minutes of wall time and 4.0 GB of peak memory
 on one core of this machine (`signoff sim` at ss, the first run with the
-extracted column, timed by /usr/bin/time). At most four such runs fit in
+extracted column, timed by GNU time). At most four such runs fit in
 24 GB, so `make check` keeps `signoff run` at -j 4. The decks cap the
 transient step at 200 ps and the configuration runs ngspice with
 `klu bypass=1`. These options were compared with plain ones on the first
