@@ -253,7 +253,9 @@ delays move by less than 1% (design note 1.14).
 The whole `make check` of section 2, on a fresh clone with an empty HOME as
 CI runs it, took 24 min 54 s of wall time and 98 CPU minutes (95.8 user,
 2.0 system) on this 8-core machine, of which `signoff run` on
-signoff/lobrf.toml took 1,448 s and signoff/lobrf_column.toml 11 s. The
+signoff/lobrf.toml took 1,448 s and signoff/lobrf_column.toml 11 s. A second
+run on a fresh clone of the commit with this README took 25 min 1 s and
+99 CPU minutes, and gave the same figures. The
 table below gives the CPU minutes by part, as the summed wall time of each
 part's ngspice runs under -j 4, beside the plan's budget.
 
