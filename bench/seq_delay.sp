@@ -53,7 +53,7 @@ XWDEC clk we ready VSS VSS VSS VSS VSS
 + wd16 wd17 wd18 wd19 wd20 wd21 wd22 wd23 wd24 wd25 wd26 wd27 wd28 wd29 wd30 wd31
 + wen VDDP VSS lobrf_decoder
 CRDY  ready VSS 20f   $ pin load
-CWRDY ready VSS 30f   $ estimate, 150 um of wire to both decoders
+CWRDY ready VSS 15f   $ estimate, 150 um of wire to both decoders, as in the macro
 
 .control
 save v(vdd) v(clk) v(sleep) v(hdr) v(dis) v(iso) v(ready) v(xhdr.header_gate)

@@ -76,7 +76,7 @@ module lobrf_seq (
   sky130_fd_sc_hd__buf_2 pch_buffer   (.A(clamp_next), .X(pch));
 
   // ready drives the 20 fF pin load, six enable gates of the two decoders
-  // (about 9 fF) and about 30 fF of wire. buf_4 takes it from clk to ready
+  // (about 9 fF) and about 15 fF of wire. buf_4 takes it from clk to ready
   // in 0.8 ns at ss, and a larger pin load adds about 0.4 ns per 100 fF.
   sky130_fd_sc_hd__buf_4 ready_buffer (.A(ready_next), .X(ready));
 

@@ -129,8 +129,6 @@ proc stimulus {edges sleep mode ramp} {
 #   next_t     next rising edge, where dout is sampled just before (s)
 #   ready_exp  level ready must have just before the edge
 #   dout_exp   word dout must show before the next edge, 256 where unknown
-# compose reads a list of numbers as one expression, so no entry may be
-# negative: -1 -1 would be read as -2.
 #   timed      1 where every bit toggles, so access and hold are measured
 #   wake_t     sleep release whose first read this is, 0 for none (s)
 #   woke       1 at the edge where ready rises after a wake
@@ -138,6 +136,8 @@ proc stimulus {edges sleep mode ramp} {
 #   active_end end of the window for the VDDP drop (s): the next edge, 10 ns
 #              on, or 3 ns after sleep rises in the cycle, because the sleep
 #              delay keeps the header on for at least 3.9 ns after that
+# compose reads a list of numbers as one expression, so no entry may be
+# negative: -1 -1 would be read as -2.
 proc cycle_table {edges sleep} {
     set memory [dict create]
     set held 256
@@ -147,6 +147,8 @@ proc cycle_table {edges sleep} {
     set count [llength $edges]
     for {set k 0} {$k < $count - 1} {incr k} {
         set e    [lindex $edges $k]
+        set now  [dict get $e rise]
+        set next [dict get [lindex $edges [expr {$k + 1}]] rise]
         set read [dict get $e raddr]
         set on   [dict get $e ready]
         set data [expr {$on && [dict exists $memory $read] ? [dict get $memory $read] : 256}]
@@ -157,16 +159,15 @@ proc cycle_table {edges sleep} {
         }
         set rises [expr {!$previous_ready && $on ? 1 : 0}]
 
-        lappend edge_t    [format %.6ge-9 [dict get $e rise]]
-        lappend next_t    [format %.6ge-9 [dict get [lindex $edges [expr {$k + 1}]] rise]]
+        lappend edge_t    [format %.6ge-9 $now]
+        lappend next_t    [format %.6ge-9 $next]
         lappend ready_exp $on
         lappend dout_exp  [expr {$shown}]
         lappend timed     $toggles
         lappend wake_t    [expr {[dict exists $e wake] ? [format %.6ge-9 [dict get $e wake]] : 0}]
         lappend woke      0
         lappend quiet     [expr {[dict exists $e quiet] ? 1 : 0}]
-        set now  [dict get $e rise]
-        set stop [expr {min([dict get [lindex $edges [expr {$k + 1}]] rise], $now + 10)}]
+        set stop [expr {min($next, $now + 10)}]
         foreach change [lrange $sleep 1 end] {
             lassign $change time level
             if {$level && $time > $now && $time < $stop} { set stop [expr {min($stop, $time + 3)}] }
@@ -365,9 +366,7 @@ proc write_deck {name title text} {
 }
 
 proc all_selects {} {
-    set nodes {}
-    for {set w 0} {$w < 32} {incr w} { lappend nodes v(xdut.rsel$w) v(xdut.wsel$w) }
-    return $nodes
+    return [lmap name [selects] {string cat v(xdut. $name )}]
 }
 
 # ---------------------------------------------------------------- macro
