@@ -234,3 +234,14 @@ bitlines and stores the 1s as initial conditions and ramps the selects at
 5 mV/ns, dropping the first 10 ns while the released conditions settle. It
 gave 0.4763 VDD at ff, 1.98 V, 100 C against 0.4725 VDD from the DC sweep, and
 a margin at every crossing.
+
+1.24 VDDP drop measured across a sleep entry
+--------------------------------------------
+
+The macro bench first took the VDDP drop over each active cycle up to the
+next rising edge. With the clock stopped high for 70 ns after the last read,
+that window held the whole sleep entry, and the figure read 549 mV at ff,
+which was the intended discharge of VDDP. The window of a cycle now ends at
+the next edge, 10 ns after its own edge, or 3 ns after a sleep that rises in
+it, whichever comes first, because the sleep delay keeps the header on for at
+least 3.9 ns after sleep rises with the clock high.
