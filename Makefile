@@ -24,11 +24,11 @@ generate:
 test-generated:
 	@mkdir -p $(BUILD)/generated
 	@cp spice/lobrf.spice spice/lobrf_array.spice bench/macro.sp bench/fast.sp \
-	    bench/power.sp bench/sleep.sp bench/paths.sp $(BUILD)/generated/
+	    bench/power.sp bench/sleep.sp bench/paths.sp bench/model_ref.sp $(BUILD)/generated/
 	tclsh scripts/gen_levels.tcl
 	tclsh scripts/gen_benches.tcl
 	@for f in spice/lobrf.spice spice/lobrf_array.spice bench/macro.sp bench/fast.sp \
-	    bench/power.sp bench/sleep.sp bench/paths.sp; do \
+	    bench/power.sp bench/sleep.sp bench/paths.sp bench/model_ref.sp; do \
 	    cmp -s $$f $(BUILD)/generated/$$(basename $$f) || { echo "stale generated file: $$f"; exit 1; }; \
 	done
 	@echo "generated files are current"

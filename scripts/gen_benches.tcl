@@ -2,9 +2,10 @@
 # gen_benches.tcl  writes the whole-macro testbench decks
 # ============================================================================
 # Usage: tclsh scripts/gen_benches.tcl
-# Writes bench/macro.sp, bench/fast.sp, bench/power.sp, bench/sleep.sp and
-# bench/paths.sp, which are committed. Each deck drives the pins of lobrf
-# through 1 kOhm with 100 ps edges and loads each output with 20 fF.
+# Writes bench/macro.sp, bench/fast.sp, bench/power.sp, bench/sleep.sp,
+# bench/paths.sp and bench/model_ref.sp, which are committed. Each deck
+# drives the pins of lobrf through 1 kOhm with 100 ps edges and loads each
+# output with 20 fF.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -578,3 +579,20 @@ echo "t_read_ns = $&t_read_ns"
 }]
 append text ".endc\n"
 write_deck paths "lobrf paths bench: read path delay and race margins" $text
+
+# ---------------------------------------------------------------- model reference
+# The model's reference read: two writes, then reads that alternate the two
+# words so every bit toggles. It is run by scripts/model_bench.tcl, which
+# puts the corner's models and cells ahead of it, and its waveforms are the
+# datasheet's read and wake plots.
+lassign [short_schedule 10.0 [list 1 0 $p 21  1 31 $n 0  0 0 0 31  0 0 0 0  0 0 0 31]] edges sleep
+set stop [expr {[dict get [lindex $edges end] rise] + 2}]
+set text [stimulus $edges $sleep window 2]
+append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
+append text [save_list [all_selects]]
+append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
+append text [checks $edges $sleep]
+append text [report {t_access_ns t_hold_ns}]
+append text "wrdata model_ref.dat v(clk) v(sleep) v(ready) v(xdut.vddp) v(dout0) v(dout1)\n"
+append text ".endc\n"
+write_deck model_ref "lobrf model reference: a short read of the whole macro" $text
