@@ -147,7 +147,8 @@ module lobrf #(
   // or X when it cannot be trusted, and dout moves through X from the
   // output hold time to the access time.
   always @(posedge clk) begin
-    unsure = !vddp_good || $isunknown({ready, raddr, we});
+    // Icarus misreads $isunknown of a concatenation, so each is asked alone.
+    unsure = !vddp_good || $isunknown(ready) || $isunknown(raddr) || $isunknown(we);
     if (ready !== 1'b0) begin
       data = $isunknown(raddr) ? 8'bx : word[raddr];
       if (unsure || (we !== 1'b0 && waddr === raddr))
