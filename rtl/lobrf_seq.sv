@@ -29,7 +29,13 @@ module lobrf_seq (
   // falling edge to give VDDP a full cycle before the address latches open.
   lobrf_seq_delay sleep_delay (.a(sleep), .x(sleep_late));
 
-  assign sleep_set = sleep & (~clk | sleep_late);
+  // The set window is a kit cell of its own, so that the flow can stop the
+  // clock at its output. Through sleep_set, clk reaches the clamps and
+  // ready only as data.
+  logic set_open;
+
+  sky130_fd_sc_hd__or2b_1 set_window (.A(sleep_late), .B_N(clk), .X(set_open));
+  sky130_fd_sc_hd__and2_1 set_gate   (.A(sleep), .B(set_open), .X(sleep_set));
 
   always_ff @(negedge clk or posedge sleep_set)
     if (sleep_set) sleep_q <= 1'b1;
@@ -55,10 +61,13 @@ module lobrf_seq (
     else if (~clk) iso_hold <= ~awake;
 
   // Output logic
+  // The clamps and ready also take sleep_set itself. A sleep raised 1.5 ns
+  // before an edge then reaches them without the flop's set-to-output
+  // delay, which alone takes 0.9 ns at the slow corner.
   assign hdr_next   = ~sleep_q;
   assign dis_next   = sleep_q & dis_late;
-  assign clamp_next = sleep_q | iso_hold;
-  assign ready_next = awake & ~sleep_q;
+  assign clamp_next = sleep_q | iso_hold | sleep_set;
+  assign ready_next = awake & ~sleep_q & ~sleep_set;
 
   // Output buffers
   // hdr drives about 90 fF of driver gate, most of it the long-channel
