@@ -245,3 +245,29 @@ which was the intended discharge of VDDP. The window of a cycle now ends at
 the next edge, 10 ns after its own edge, or 3 ns after a sleep that rises in
 it, whichever comes first, because the sleep delay keeps the header on for at
 least 3.9 ns after sleep rises with the clock high.
+
+1.25 Late sleep reached the clamps only through the flop's set
+--------------------------------------------------------------
+
+The routed sequencer missed setup by 1.10 ns at the slow corner (ss, -40 C,
+1.60 V, 5% derate). A sleep raised 1.5 ns before an edge reached iso, pch
+and ready only through sleep_q, whose set-to-output alone takes 0.9 ns
+there, and the outputs must settle 0.3 ns before the edge. The macro bench
+passed with 0.24 ns to spare at ss, 1.62 V, which left no room for a larger
+load or a slower die. The clamps and ready now also take the set term
+itself, so a late sleep passes two gates and a buffer. The seq_delay bench
+(`signoff sim` at ss) gives 0.32 ns from sleep to ready and 0.57 ns from
+sleep to iso, against 1.26 ns to the clamps before.
+
+1.26 Clock tree builder took the clamps for clock sinks
+-------------------------------------------------------
+
+With clk in the set term and the set term feeding the clamps, the stock
+flow's tree builder followed clk through every gate to the kept output
+buffers and stopped on them (ODB-0370). The set window (not clk or
+sleep_late) is a kit cell of its own, the SDC stops the clock at its
+output, and a hook before the tree is built skips every net between that
+output and the kept buffers or flops. The timer was also left with paths
+that cannot move an output (sleep through the sleep delay, through
+sleep_q's set-to-output, and a falling sleep), and each carries a written
+false path in flow/lobrf_seq.sdc.
