@@ -264,8 +264,8 @@ sleep to iso, against 1.26 ns to the clamps before.
 
 With clk in the set term and the set term feeding the clamps, the stock
 flow's tree builder followed clk through every gate to the kept output
-buffers and stopped on them (ODB-0370). The set window (not clk or
-sleep_late) is a kit cell of its own, the SDC stops the clock at its
+buffers and stopped on them (ODB-0370). The set window (the OR of not clk
+and sleep_late) is a kit cell of its own, the SDC stops the clock at its
 output, and a hook before the tree is built skips every net between that
 output and the kept buffers or flops. The timer was also left with paths
 that cannot move an output (sleep through the sleep delay, through
