@@ -271,3 +271,25 @@ output and the kept buffers or flops. The timer was also left with paths
 that cannot move an output (sleep through the sleep delay, through
 sleep_q's set-to-output, and a falling sleep), and each carries a written
 false path in flow/lobrf_seq.sdc.
+
+1.27 Reset test voided a run whose discharge was unknown
+--------------------------------------------------------
+
+With the set window's inputs swapped, sleep never set sleep_q from reset,
+so dis stayed unknown. The reset test took a dis that never rose for an SDF
+file that had missed the chains, and ended without its count, so the logic
+bench exited with an error instead of a figure. The test now judges the SDF
+file only when dis is known, and an unknown dis is counted with the other
+outputs (5 of 5 in each reset run of that sequencer).
+
+1.28 Model sleep current taken from a different window than the macro's
+-----------------------------------------------------------------------
+
+The header block simulation first took the sleep current at 25 to 50 us
+with Gear integration, after the floating VDDP nets had finished draining,
+which gave 88 nA at tt against the macro's 140 nA and cost over 20 CPU
+minutes a corner. It now stays asleep for 400 ns and averages 200 to
+400 ns with the trapezoidal rule, as the sleep bench does, and gives
+141.1 nA at tt (`signoff sim` of model_check at tt). Gear at a 2 ns step
+gave the header 70 nA less in the same window, so the window and the
+method both follow the sleep bench.

@@ -10,8 +10,7 @@ second round. The table below keeps each failing case, its severity, the fix
 taken and the test or run of this project that covers it. Rows 1 to 13 come
 from the first round, rows 14 to 18 from the second, and rows 19 to 27 from
 the review of the first cut. A run named here is a
-bench of signoff/lobrf.toml or a make target; a part that is not built yet is
-named as such and stays on signoff/pending.
+bench of signoff/lobrf.toml or a make target.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +30,9 @@ named as such and stays on signoff/pending.
        equations. An operation launched with sleep high is dropped whole, and
        hdr and dis exclude each other by equation.
      - make test-seq (every sleep pattern, from unknown states, with the delay
-       chain at both of its bounds); the macro bench's two sleep entries. The
-       logic bench around the model is not built yet.
+       chain at both of its bounds); the macro bench's two sleep entries; the
+       logic bench, which runs every sleep pattern around the model with the
+       ff and ss parameters.
    * - 2
      - The read launched at the edge that sampled sleep reached dout after
        isolation had forced dout low, so the promised read was lost.
@@ -73,7 +73,7 @@ named as such and stays on signoff/pending.
      - Short macro pattern, sleep bench started asleep, short power and fast
        benches, faults aimed at short benches, -j chosen by memory, klu and
        bypass checked against plain options.
-     - README section 4, with the measured run times and the comparison.
+     - README section 2, with the measured run times and the comparison.
    * - 7
      - Ready fell into the decoder enable latch at the sampling edge.
      - moderate
@@ -177,14 +177,14 @@ named as such and stays on signoff/pending.
      - make test-seq (sleep rising and falling with the clock stopped high and
        low, and the short wake); macro bench, whose stopped-high sleep lasts
        70 ns, must find VDDP below 5% of VDD at each sleep release, and checks
-       ready and every read after the wake. The logic bench around the model
-       is not built yet.
+       ready and every read after the wake; the logic bench, with the clock
+       stopped high and low and the one-cycle pulse.
    * - 20
      - The plan's cost figure of 2.3 CPU minutes per 10 ns of macro transient
        was five times the measured one.
      - moderate
      - The budget uses the measured figures.
-     - README section 4 records CI's wall time and CPU minutes by part.
+     - README section 2 records CI's wall time and CPU minutes by part.
    * - 21
      - No transistor bench raised sleep 1.5 ns before a rising edge, so an
        operation there could be launched and then cut by the clamps.
@@ -193,8 +193,9 @@ named as such and stays on signoff/pending.
        presents a write and a read, both of which must be dropped whole.
      - function_corners: ready must be low at that edge, no select may rise
        in its cycle, dout must keep the last read, and the word it would have
-       written is read back unchanged after the wake. The flow's constraints
-       are not built yet.
+       written is read back unchanged after the wake; flow_setup_slack and
+       flow_hold_slack, whose constraints give iso, pch and ready output
+       delays from their receivers and bound the sleep chain from below.
    * - 22
      - Tracks for the other word's selects drawn in the column would hold
        nets that its schematic lacks.
@@ -202,7 +203,7 @@ named as such and stays on signoff/pending.
      - The column holds only its schematic's nets, with room kept for the
        other word's tracks. The select estimates of the level above are
        recomputed from the drawn pitch.
-     - lvs of signoff/lobrf_column.toml; README section 5 lists the
+     - lvs of signoff/lobrf_column.toml; datasheet section 8 lists the
        estimates that remain.
    * - 23
      - The kit's Verilog models of the delay cells carry no delay, so the
@@ -210,21 +211,26 @@ named as such and stays on signoff/pending.
      - moderate
      - The sleep delay and the discharge delay are each a leaf module of kit
        cells, and bench/seq_delay.sp measures both in SPICE.
-     - make test-seq runs at both measured delay bounds. The model and the
-       logic bench are not built yet.
+     - make test-seq runs at both measured delay bounds. The model replaces
+       each chain by a transport delay from the model benches' sequencer
+       run, and the logic bench checks that a read completes before sleep_q
+       with the ff and ss values.
    * - 24
      - ready left the sequencer from a nor2_1 and rose 2.5 ns after the clock
        at ss.
      - moderate
      - Every sequencer output leaves through a kit buffer sized for its load.
-     - macro bench prints t_ready_ns at every corner.
+     - macro bench prints t_ready_ns at every corner; the flow's output
+       delay on ready; datasheet section 4 gives the delay at its pin load.
    * - 25
      - dout returns to the precharged level at the start of every read of a
        1, so it is not held from one read to the next.
      - moderate
      - The output hold time is a figure of its own beside the access time.
      - macro bench prints t_hold_ns, the earliest crossing of any dout bit
-       after a read edge. The model and the datasheet are not built yet.
+       after a read edge; the model drives dout to X between the two, and the
+       logic bench samples dout only at the next edge. Datasheet section 4
+       gives both at every corner.
    * - 26
      - The noise bench's down sweep repeated its up sweep.
      - minor

@@ -69,8 +69,9 @@ module tb_lobrf_reset;
     if (dis_time >= 0.0)
       $display("dis rose at %0.3f ns", dis_time);
 
-    // An SDF file that did not reach the chains leaves no summary.
-    if (sdf_file != "" && !(dis_time > 1.0)) begin
+    // An SDF file that did not reach the chains leaves no summary. Only a
+    // known dis can show it, and an unknown one is already counted.
+    if (sdf_file != "" && (dis === 1'b0 || dis === 1'b1) && !(dis_time > 1.0)) begin
       $display("FAIL the discharge chain took no delay from %s", sdf_file);
       $finish;
     end
