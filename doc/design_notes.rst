@@ -293,3 +293,19 @@ minutes a corner. It now stays asleep for 400 ns and averages 200 to
 141.1 nA at tt (`signoff sim` of model_check at tt). Gear at a 2 ns step
 gave the header 70 nA less in the same window, so the window and the
 method both follow the sleep bench.
+
+1.29 Sleep current moved with the sequencer netlist
+---------------------------------------------------
+
+After the set term change of note 1.25, the sleep bench gave 186.0 nA at tt
+and 4,560 nA at ff, against 140.1 nA and 3,554 nA before, and the model's
+block sum stayed at 141.1 nA and 3,537 nA. The sleep bench was run again at
+tt on both sequencer netlists with a meter on each VDD branch of the top
+level. The array's VDD current at 200 to 400 ns was 173.1 nA against
+128.6 nA, while the sequencer (1.0 nA against 0.9 nA), the header's VDD and
+the merges moved by less than 0.2 nA. hdr, dis, iso and VDDP followed the
+same waveforms at power-up in both runs, and in both the current fell
+through the run (436, 272 and 163 nA against 348, 221 and 122 nA at 50 to
+100, 100 to 200 and 300 to 400 ns). The cause is not established. The
+data that the storage cells take at power-up is the first suspect, because
+nothing in the array itself changed. The row is met with 14 nA to spare.

@@ -46,12 +46,13 @@ proc model_figure {run corner name} {
 
 set style {set terminal pngcairo size 640,400 font "sans,10"
 set grid
-set key top left}
+set key top right}
 
 # ---------------------------------------------------------------- noise transfer
 set noise [need [file join $run spec noise ff noise_up.dat]]
 gnuplot noise_transfer "$style
 set output '[file join $doc noise_transfer.png]'
+set key bottom right
 set title 'NAND output against all 32 read selects, precharged bitlines, ff, 1.98 V, 100 C'
 set xlabel 'read select (V)'
 set ylabel 'NAND output (V)'

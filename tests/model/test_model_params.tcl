@@ -274,14 +274,14 @@ set expected [read_text [file join $cases known_tt.params]]
 report "parameter file matches its known text" [expr {$written eq $expected}] "\n$written"
 
 foreach {label edit message} {
-    missing  {dict unset params t_hold_ns}         "missing parameter t_hold_ns"
-    unknown  {dict set params t_bogus_ns 1.0}       "unknown parameter t_bogus_ns"
-    garbled  {dict set params e_read_pj 4.4x}       "'4.4x' is not a finite number"
-    infinite {dict set params e_read_pj Inf}        "'Inf' is not a finite number"
+    {a missing}  {dict unset params t_hold_ns}     "missing parameter t_hold_ns"
+    {an unknown} {dict set params t_bogus_ns 1.0}   "unknown parameter t_bogus_ns"
+    {a garbled}  {dict set params e_read_pj 4.4x}   "'4.4x' is not a finite number"
+    {an infinite} {dict set params e_read_pj Inf}   "'Inf' is not a finite number"
 } {
     set broken $params
     eval [string map {params broken} $edit]
-    refused "parameter file with a $label parameter fails" {
+    refused "parameter file with $label parameter fails" {
         model_params::params_text lobrf_tt.params tt 1.8 25 $broken
     } $message
 }
