@@ -84,8 +84,18 @@ load for 450 ns and the read block simulation holds the whole periphery for
 15 cycles, and the fault on the model's row repeats model_check at every
 corner.
 
-Taken at the earlier, less crowded run's rates (76 CPU minutes for the
-whole-macro benches) and at the model benches' rates alone on one core, the
-parts add up to about 165 CPU minutes, which two cores would take in about
-85 minutes, within CI's 120. The 30-minute aim of the specification is
-missed on eight cores and on two.
+The same `.ci/run` was started on two cores of this machine (taskset to
+cores 0 and 1, on a fresh clone of the commit with the datasheet) and
+stopped after 38 minutes, before its end. Its first four macro runs, four
+at once on the two cores, took 34.6 to 37.0 minutes of wall time each, so
+each cost about 17.5 CPU minutes, as on eight cores. At that rate the whole
+run needs about 334 CPU minutes, which two cores take in about 170 minutes,
+over CI's 120. The same parts cost less in the previous sign-off run,
+before the model benches were added: the whole-macro benches took 76 CPU
+minutes there against 133 here, and signoff/lobrf_column.toml, which runs
+alone after the rest, 11 s against 20 s, so the same work ran slower on
+this machine. Even at the earlier rate
+the run would need about 190 CPU minutes, 95 minutes on two cores, so a
+2-core machine keeps little margin, and the whole-macro benches, which are
+over half the cost, are the place to cut it. The 30-minute aim of the
+specification is missed on eight cores and on two.
