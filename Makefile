@@ -5,7 +5,11 @@
 BUILD   := build
 SIGNOFF := signoff
 CORNER  ?= tt
-JOBS    ?= 4
+# One sign-off job a core, at most four, which is all the whole-macro runs
+# that fit in 24 GB. More jobs than cores thrash the cache: on two cores at
+# -j 4 a macro run cost 17.5 CPU minutes, against 10 on eight cores.
+CORES   := $(shell nproc)
+JOBS    ?= $(shell n=$(CORES); echo $$(( n > 4 ? 4 : n )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all macro generate test test-generated check signoff pending

@@ -15,9 +15,11 @@ proc fail {message} {
 }
 
 # ---------------------------------------------------------------- settings
-# Decks in bench/model, longest first, and how many run at once
+# Decks in bench/model, longest first, and how many run at once. A second
+# deck runs beside the first only where the machine has cores to spare,
+# because signoff already runs a job a core.
 set decks    {read header seq}
-set parallel 2
+set parallel [expr {[exec nproc] > 2 ? 2 : 1}]
 
 set cells {lobrf_seq lobrf_header lobrf_decoder lobrf_seldrv lobrf_column lobrf_merge lobrf_wrdrv}
 
