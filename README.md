@@ -42,9 +42,9 @@ part not yet built.
 
 A whole-macro deck with the extracted column holds about 5,500 transistors.
 The macro bench at ss took 9.5 minutes of wall time and 4.0 GB of peak memory
-on one core of this machine (`signoff sim` at ss, the first run with the
-extracted column, timed by GNU time). At most four such runs fit in
-24 GB, so `make check` keeps `signoff run` at -j 4. The decks cap the
+on one core (`signoff sim` at ss, the first run with the extracted column,
+timed by GNU time). At most four such runs fit in 24 GB, so `make check`
+runs `signoff run` with one job a core, at most four. The decks cap the
 transient step at 200 ps and the configuration runs ngspice with
 `klu bypass=1`. These options were compared with plain ones on the first
 cut's macro bench at tt and ss, where every figure moved by less than 0.8%
@@ -54,48 +54,46 @@ The decoder bench capped its step at the 20 ps print step and took
 4.1 minutes at fs; with a 200 ps cap it takes 1.3 minutes, and its select
 delays move by less than 1% (design note 1.14).
 
-The whole `.ci/run` that made the figures of the datasheet, on a fresh clone
-with an empty HOME, took 85 min 10 s of wall time and 334 CPU minutes
-(328.2 user, 6.1 system) on this 8-core machine, of which `signoff run` took
-3,738 s for the rows of signoff/lobrf.toml and 1,346 s for its faults, and
-about 20 s for signoff/lobrf_column.toml. Up to ten ngspice processes shared
-the eight cores, since each model bench runs two decks at once under -j 4,
-and every run slowed down: the macro bench took 18 to 22 minutes a corner
-against 9.5 minutes alone. The table below gives the CPU minutes by part, as
-the summed wall time of each part's runs, beside the plan's budget. The two
-model benches run two decks at once, so their CPU time is higher than their
-summed wall time.
+The last `.ci/run`, on a fresh clone with an empty HOME, took 50 min 17 s of
+wall time and 147 CPU minutes (144.1 user, 3.3 system) on this 8-core
+machine, of which `signoff run` took 1,924 s for the rows of
+signoff/lobrf.toml and 1,075 s for its faults, and about 10 s for
+signoff/lobrf_column.toml. It ended SIGNOFF PASS on both configurations,
+and its 31 figures equal those of the sign-off run of the datasheet. The
+table below gives the CPU minutes by part, as the summed wall time of each
+part's runs under -j 4, beside the plan's budget. The model benches run two
+decks at once on this machine, so their CPU time is somewhat higher than
+their summed wall time.
 
 | Part | Runs | Minutes | Budget |
 |---|---|---|---|
-| macro, fast, power, sleep, paths | 5 + 1 + 1 + 2 + 2 whole-macro runs | 133.4 | 95 |
-| decoder | 3 corners | 13.0 | 10 |
-| noise, droop, write with mismatch | 11 + 1 + 45 short runs | 20.1 | 15 |
-| column: DRC, LVS, extraction, droop | one | 0.3 | 5 |
-| model and model_check benches | 5 + 5 corners, with a macro read of 7 edges in each model run | 79.5 | 25 |
-| faults | write row and model_read_access at five corners, logic bench | 44.6 | 12 |
-| logic, flow, build and unit tests | one each | 2.0 for the flow, about 1 for the rest | 8 |
-| total, from the shell's time | | 334 | 170 |
+| macro, fast, power, sleep, paths | 5 + 1 + 1 + 2 + 2 whole-macro runs | 60.3 | 95 |
+| decoder | 3 corners | 4.6 | 10 |
+| noise, droop, write with mismatch | 11 + 1 + 45 short runs | 7.8 | 15 |
+| column: DRC, LVS, extraction, droop | one | 0.2 | 5 |
+| model and model_check benches | 5 + 5 corners, with a macro read of 7 edges in each model run | 53.5 | 25 |
+| faults | write row and model_read_access at five corners, logic bench | 32.7 | 12 |
+| logic, flow, build and unit tests | one each | 1.4 for the flow, about 1 for the rest | 8 |
+| total, from the shell's time | | 147 | 170 |
 
-Alone on one core, a model_check run took 3.7 CPU minutes at tt and a model
-run 5.8 (`signoff sim` at tt, timed by the shell). The model benches are
-over their budget because the header block simulation holds the whole VDDP
-load for 450 ns and the read block simulation holds the whole periphery for
-15 cycles, and the fault on the model's row repeats model_check at every
-corner.
+The model benches and the model fault are over their budgets because the
+header block simulation holds the whole VDDP load for 450 ns and the read
+block simulation holds the whole periphery for 15 cycles, and the fault
+repeats model_check at every corner. The total stays within the plan's 170.
 
-The same `.ci/run` was started on two cores of this machine (taskset to
-cores 0 and 1, on a fresh clone of the commit with the datasheet) and
-stopped after 38 minutes, before its end. Its first four macro runs, four
-at once on the two cores, took 34.6 to 37.0 minutes of wall time each, so
-each cost about 17.5 CPU minutes, as on eight cores. At that rate the whole
-run needs about 334 CPU minutes, which two cores take in about 170 minutes,
-over CI's 120. The same parts cost less in the previous sign-off run,
-before the model benches were added: the whole-macro benches took 76 CPU
-minutes there against 133 here, and signoff/lobrf_column.toml, which runs
-alone after the rest, 11 s against 20 s, so the same work ran slower on
-this machine. Even at the earlier rate
-the run would need about 190 CPU minutes, 95 minutes on two cores, so a
-2-core machine keeps little margin, and the whole-macro benches, which are
-over half the cost, are the place to cut it. The 30-minute aim of the
-specification is missed on eight cores and on two.
+The sign-off run of the datasheet (commit a43785b) took 85 min 10 s and
+334 CPU minutes, because other simulations shared the machine with it, and
+every run slowed down: the macro bench took 18 to 22 minutes a corner there
+against 9.3 to 11.3 in the last run.
+
+An earlier `.ci/run` pinned to two cores of this machine (taskset) ran
+`signoff run` at -j 4 and was stopped after 38 minutes, before its end. Its
+first four macro runs, four at once on two cores, cost about 17.5 CPU
+minutes each, against 10 on eight cores, because more jobs than cores thrash
+the cache. The Makefile now runs one sign-off job a core, at most four, and
+the model benches run one deck at a time on a machine of two cores. A
+2-core run of that form was not made, so the figure for two cores is an
+estimate: of the last run's 147 CPU minutes, about 17 are the model fault's
+five corners, which run one after the other, so two cores need about
+(147 - 17) / 2 + 17 = 82 minutes, within CI's 120. The 30-minute aim of the
+specification is missed on eight cores and would be on two.
