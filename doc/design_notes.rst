@@ -309,3 +309,13 @@ through the run (436, 272 and 163 nA against 348, 221 and 122 nA at 50 to
 100, 100 to 200 and 300 to 400 ns). The cause is not established. The
 data that the storage cells take at power-up is the first suspect, because
 nothing in the array itself changed. The row is met with 14 nA to spare.
+
+1.30 More sign-off jobs than cores
+----------------------------------
+
+A ``.ci/run`` pinned to two cores ran ``signoff run`` at -j 4, so four
+whole-macro runs of about 4 GB each shared two cores. Each cost about
+17.5 CPU minutes, against 10 when the same four ran on eight cores, which
+put the whole run at about 170 minutes on two cores. The Makefile now runs
+one job a core, at most four, and the model block decks run one at a time
+on a machine of two cores. No 2-core run of that form has been made.

@@ -2,7 +2,7 @@
 # lobrf_seq.sdc  constraints of the sleep and wake sequencer
 # ============================================================================
 
-source /opt/signoff/sdc.tcl
+source $::env(LOBRF_SIGNOFF_SDC)
 
 # ---------------------------------------------------------------- clock
 create_clock -name clk -period 10.0 -waveform {0.0 5.0} [get_ports clk]

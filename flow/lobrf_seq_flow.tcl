@@ -31,6 +31,17 @@ foreach name {FLOW_HOME PDK_ROOT} {
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $root flow config.mk] \
     WORK_HOME=$work NUM_CORES=$cores]
 
+# ---------------------------------------------------------------- signoff's SDC helpers
+# The SDC sources sdc.tcl from the installation of the signoff command on
+# PATH, found through its links.
+set command [lindex [auto_execok signoff] 0]
+if {$command eq ""} {fail "signoff is not on PATH"}
+while {[file type $command] eq "link"} {
+    set command [file join [file dirname $command] [file readlink $command]]
+}
+set env(LOBRF_SIGNOFF_SDC) [file join [file dirname [file dirname $command]] sdc.tcl]
+if {![file readable $env(LOBRF_SIGNOFF_SDC)]} {fail "no $env(LOBRF_SIGNOFF_SDC) beside signoff"}
+
 # ---------------------------------------------------------------- stock flow
 # Every run starts afresh, so that the figures are this RTL's.
 file delete -force $work $reports

@@ -102,24 +102,18 @@ if {[catch {model_params::read_stages $read_wave 20e-9 0 rsel10 lbl0} stages]} {
 
 # A read taken at the wrong value, select or bitline must fail, not time
 # some other edge.
-refused "read of 0 where dout0 rises fails" {
-    model_params::read_stages $read_wave 10e-9 0 rsel10 lbl0
-} "dout0 already reads 0"
-refused "read of 1 where dout0 falls fails" {
-    model_params::read_stages $read_wave 20e-9 1 rsel21 lbl1
-} "dout0 already reads 1"
-refused "read of 1 on the other select fails" {
-    model_params::read_stages $read_wave 10e-9 1 rsel10 lbl1
-} "v(rsel10) never rises"
-refused "read of 1 on the other bitline fails" {
-    model_params::read_stages $read_wave 10e-9 1 rsel21 lbl0
-} "v(lbl0) never falls"
-refused "read of 2 fails" {
-    model_params::read_stages $read_wave 10e-9 2 rsel21 lbl1
-} "a read returns 0 or 1"
-refused "read with no such vector fails" {
-    model_params::read_stages $read_wave 10e-9 1 rsel7 lbl1
-} "no vector v(rsel7)"
+foreach {label edge value select bitline expected} {
+    "read of 0 where dout0 rises"     10e-9 0 rsel10 lbl0 "dout0 already reads 0"
+    "read of 1 where dout0 falls"     20e-9 1 rsel21 lbl1 "dout0 already reads 1"
+    "read of 1 on the other select"   10e-9 1 rsel10 lbl1 "v(rsel10) never rises"
+    "read of 1 on the other bitline"  10e-9 1 rsel21 lbl0 "v(lbl0) never falls"
+    "read of 2"                       10e-9 2 rsel21 lbl1 "a read returns 0 or 1"
+    "read with no such vector"        10e-9 1 rsel7  lbl1 "no vector v(rsel7)"
+} {
+    refused "$label fails" {
+        model_params::read_stages $read_wave $edge $value $select $bitline
+    } $expected
+}
 
 # ---------------------------------------------------------------- access and hold
 # Two reads of each value, each pair unequal, in both orders. Access is the
