@@ -15,13 +15,17 @@ proc flow_reports::read_file {path} {
 }
 
 # ---------------------------------------------------------------- timing
-# Every path of an OpenSTA report_checks report, as {slack start end}. Each
+# Every path of an OpenSTA report_checks report, as {margin start end}. Each
 # path must be of the corner and path type asked for, and its verdict must
-# agree with the sign of its slack.
+# agree with the sign of its slack. A path into a latch that borrows time is
+# reported with zero slack, so its margin is the latch's largest borrow less
+# the borrow it takes, unless it fails even so. Every other path's margin is
+# its slack.
 proc flow_reports::paths {path corner type} {
     variable number
     set paths {}
     set current {}
+    set borrowing {}
     set line_number 0
     foreach line [split [read_file $path] \n] {
         incr line_number
@@ -31,6 +35,7 @@ proc flow_reports::paths {path corner type} {
             error "$path: no paths found"
         } elseif {[regexp {^Startpoint: (.+)$} $line -> start]} {
             if {[dict size $current] > 0} {error "$where: the path before has no slack"}
+            if {[dict size $borrowing] > 0} {error "$where: the path before has no whole borrow"}
             set current [dict create start $start]
         } elseif {[regexp {^Endpoint: (.+)$} $line -> end]} {
             if {![dict exists $current start]} {error "$where: endpoint without a startpoint"}
@@ -41,6 +46,10 @@ proc flow_reports::paths {path corner type} {
         } elseif {[regexp {^Corner: (\S+)} $line -> found]} {
             if {$found ne $corner} {error "$where: corner $found, expected $corner"}
             dict set current corner $found
+        } elseif {[regexp {^(\S+)\s+\S+\s+time borrowed from endpoint$} $line -> borrow]} {
+            if {![dict exists $current end]} {error "$where: borrow of a path without its endpoint"}
+            if {![regexp $number $borrow]} {error "$where: borrow '$borrow' is not a number"}
+            dict set current borrow [expr {double($borrow)}]
         } elseif {[regexp {^(\S+)\s+slack \((MET|VIOLATED)\)$} $line -> slack verdict]} {
             foreach key {end type corner} {
                 if {![dict exists $current $key]} {error "$where: slack of a path without its $key"}
@@ -49,11 +58,30 @@ proc flow_reports::paths {path corner type} {
             if {($verdict eq "MET" && $slack < 0) || ($verdict eq "VIOLATED" && $slack > 0)} {
                 error "$where: slack $slack marked $verdict"
             }
-            lappend paths [list [expr {double($slack)}] [dict get $current start] [dict get $current end]]
+            set margin [expr {double($slack)}]
+            if {[dict exists $current borrow] && [dict get $current borrow] > 0} {
+                set borrowing [dict create taken [dict get $current borrow] slack $margin]
+            }
+            lappend paths [list $margin [dict get $current start] [dict get $current end]]
             set current {}
+        } elseif {[regexp {^(max|actual) time borrow\s+(\S+)$} $line -> kind value]} {
+            if {[dict size $borrowing] == 0} {error "$where: $kind time borrow of a path that borrows nothing"}
+            if {![regexp $number $value]} {error "$where: $kind borrow '$value' is not a number"}
+            dict set borrowing $kind [expr {double($value)}]
+            if {[dict exists $borrowing max] && [dict exists $borrowing actual]} {
+                if {abs([dict get $borrowing actual] - [dict get $borrowing taken]) > 1e-4} {
+                    error "$where: actual borrow [dict get $borrowing actual] against [dict get $borrowing taken] on the path"
+                }
+                set left [expr {[dict get $borrowing max] - [dict get $borrowing actual]}]
+                if {[dict get $borrowing slack] >= 0} {
+                    lset paths end 0 $left
+                }
+                set borrowing {}
+            }
         }
     }
     if {[dict size $current] > 0} {error "$path: the last path has no slack"}
+    if {[dict size $borrowing] > 0} {error "$path: the last path has no whole borrow"}
     if {[llength $paths] == 0} {error "$path: no path"}
     return $paths
 }

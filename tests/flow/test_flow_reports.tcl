@@ -12,6 +12,9 @@ source [file join $root flow lobrf_seq_reports.tcl]
 #   setup_slow_high    0.3000, 1.1000      setup_fast_low     0.6000, 0.1500
 #   hold_slow_low      0.0450, 0.9542      hold_fast_high     0.1966, 0.0900
 #   hold_slow_high     1.0858, 0.9542      hold_fast_low      0.2853, -0.0300
+# and each with a latch that borrows time (slack 0) before a plain path:
+#   setup_slow_borrow  borrows 2.2874 of 4.5454, so 2.2580; plain 3.1000
+#   setup_fast_borrow  borrows 0.6465 of 4.8992, so 4.2527; plain 0.2664
 
 proc case_file {name} {
     global cases
@@ -65,6 +68,12 @@ expect_worst "setup, fast worse" max \
     [concat [timing slow setup_slow_high] [timing fast setup_fast_low]] 0.1500 fast iso
 expect_worst "setup, fast listed first" max \
     [concat [timing fast setup_fast_high] [timing slow setup_slow_low]] -0.4210 slow {sleep_q$_DFF_NP1_}
+expect_worst "setup, a borrowing latch worst" max \
+    [concat [timing slow setup_slow_borrow]] 2.2580 slow {iso_hold$_DLATCH_NP1_}
+expect_worst "setup, a borrowing latch beside a worse plain path" max \
+    [concat [timing slow setup_slow_borrow] [timing fast setup_fast_borrow]] 0.2664 fast ready
+expect_worst "setup, borrowing, fast listed first" max \
+    [concat [timing fast setup_fast_borrow] [timing slow setup_slow_borrow]] 0.2664 fast ready
 expect_worst "hold, slow worse" min \
     [concat [timing slow hold_slow_low] [timing fast hold_fast_high]] 0.0450 slow {sleep_q$_DFF_NP1_}
 expect_worst "hold, fast worse" min \
@@ -115,6 +124,12 @@ expect_failure "verdict against the sign" \
 expect_failure "corners swapped" \
     {flow_reports::worst_slack max [concat [timing slow setup_fast_high] [timing fast setup_slow_low]]} \
     {corner fast, expected slow}
+expect_failure "borrow without its borrowing information" \
+    {flow_reports::paths [case_file setup_borrow_no_info.rpt] slow max} {path before has no whole borrow}
+expect_failure "actual borrow unlike the path's" \
+    {flow_reports::paths [case_file setup_borrow_mismatch.rpt] slow max} {actual borrow 1.0 against 2.2874}
+expect_failure "garbled largest borrow" \
+    {flow_reports::paths [case_file setup_borrow_garbled.rpt] slow max} {max borrow '4.54x4' is not a number}
 expect_failure "hold report read as setup" \
     {flow_reports::paths [case_file hold_slow_low.rpt] slow max} {path type min, expected max}
 expect_failure "garbled router report" \
