@@ -4,9 +4,11 @@ lobrf noise bench: select-referred DC noise margin of one bit
 * ============================================================================
 * All 32 read selects of the bit move together, in evaluate, with 1s stored
 * and both keepers active. The merge NAND output is the output.
-* The selects rise at 5 mV/ns from the precharged state, a quasi-static
+* The selects rise at 2.5 mV/ns from the precharged state, a quasi-static
 * sweep that follows the precharged bitline, which is the specification's
-* case. A DC sweep from nodesets found the cells at their trip point and the
+* case. The rate was halved from 5 mV/ns until two rates agreed within
+* 1 mV: at ff, 5, 2.5, 1.25 and 0.625 mV/ns gave 0.47634, 0.47601, 0.47554
+* and 0.47525 VDD, so each halving still lowers the margin by 0.6 to 0.9 mV. A DC sweep from nodesets found the cells at their trip point and the
 * bitlines discharged at 1.98 V, -40 C. A bitline once discharged stays low
 * with its keeper off, so that branch has no unity-gain point and is not
 * swept.
@@ -19,7 +21,7 @@ RDDP  VDD   VDDP 1     $ periphery rail with the header's on-resistance order
 VSS   VSS   0 0
 
 * ---------------------------------------------------------------- inputs
-VSEL  seldrv 0 pwl(0 0 10n 0 410n {vdd})
+VSEL  seldrv 0 pwl(0 0 10n 0 810n {vdd})
 RSEL  seldrv sel 1k
 VPCH  pchb   0 {vdd}
 VWR   wr     0 0
@@ -53,7 +55,7 @@ CDO   dout VSS 20f
 .ic v(xc1.x8.qb)=0 v(xc1.x9.qb)=0 v(xc1.x10.qb)=0 v(xc1.x11.qb)=0
 .ic v(xc1.x12.qb)=0 v(xc1.x13.qb)=0 v(xc1.x14.qb)=0 v(xc1.x15.qb)=0
 
-.tran 0.5n 410n 0 0.5n
+.tran 0.5n 810n 0 0.5n
 
 .control
 save v(sel) v(xm.nd)
