@@ -24,6 +24,15 @@ source [file join $root tests tally.tcl]
 #   write_no_select      wsel0 stays low
 #   write_wrong_start    the cell starts at 0, so the first write finds 0
 #   write_missing_probe  write_known without xc0.x0.qb
+# The trip cells xt1 to xt7 try the levels 0.10 to 0.70 VDD at the first
+# write, are reset at the second and try 0.15 to 0.75 VDD at the third. A
+# case without them gets trip cells that never flip.
+#   write_trip_known         1 to 4 flip at 6 and 26 ns: trip 0.45
+#   write_trip_gap_second    xt2 (0.25) fails at the third write: trip 0.20
+#   write_trip_gap_first     xt3 (0.30) fails at the first write: trip 0.25
+#   write_trip_late          every cell flips at 11 ns, after its select
+#   write_trip_reset_lost    xt1 keeps its 1 through the reset
+#   write_trip_missing       write_trip_known without xt7.qb
 
 # ---------------------------------------------------------------- deck
 # The bench's control block runs unchanged on the case's sources. Every
@@ -63,6 +72,14 @@ proc case_deck {name table} {
             set level [expr {$row % 2 == 0 ? 1.8 : 0}]
             append deck "VN${column}_$row $node 0 $level\n"
         }
+    }
+    if {![regexp -line {^V\S*\s+xt\d\.} $sources]} {
+        for {set cell 1} {$cell <= 7} {incr cell} {
+            append deck "VT${cell}Q xt$cell.q 0 0\nVT${cell}QB xt$cell.qb 0 1.8\n"
+        }
+    }
+    for {set cell 1} {$cell <= 7} {incr cell} {
+        append deck "VTBL$cell tbl$cell 0 pwl(0 0)\nVTBLB$cell tblb$cell 0 pwl(0 0)\n"
     }
     append deck $sources
     append deck [control_block $table]
@@ -151,8 +168,31 @@ expect_figures no_select \
 expect_figures wrong_start \
     {write_errors 1}
 
+# ---------------------------------------------------------------- trip voltage
+expect_figures trip_known \
+    {write_trip_vdd 0.45 write_errors 0}
+
+expect_figures trip_gap_second \
+    {write_trip_vdd 0.20 write_errors 0}
+
+expect_figures trip_gap_first \
+    {write_trip_vdd 0.25 write_errors 0}
+
+expect_figures trip_late \
+    {write_trip_vdd 0 write_errors 0}
+
+expect_figures trip_reset_lost \
+    {write_trip_vdd 0.45 write_errors 1}
+
+expect_figures known \
+    {write_trip_vdd 0}
+
 # ---------------------------------------------------------------- bad inputs
-expect_no_figures "missing probe" missing_probe "" {34 of 35 probes}
+expect_no_figures "missing probe" missing_probe "" {48 of 49 probes}
+
+expect_no_figures "missing trip probe" trip_missing "" {48 of 49 probes}
+
+expect_no_figures "write table longer than the trip table" known {0 1 0 1} {trip table must hold 7 levels a write}
 
 expect_no_figures "table with a repeated value" known {0 0 1} {must alternate}
 
