@@ -16,7 +16,7 @@ CROSSED_ALL     = $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' $(CROSSED_CONFIG) |
 crossed: all
 	-$(SIGNOFF) sim $(CROSSED_CONFIG) $(CROSSED_BLOCKS) --corner $(CROSSED_ALL) \
 	    --samples 0 -j $(CROSSED_JOBS) --out $(CROSSED_OUT)/blocks
-	-$(SIGNOFF) sim $(CROSSED_CONFIG) macro paths --corner $(CROSSED_WHOLE) \
+	-$(SIGNOFF) sim $(CROSSED_CONFIG) macro --corner $(CROSSED_WHOLE) \
 	    -j 4 --out $(CROSSED_OUT)/whole
 	tclsh scripts/crossed_table.tcl $(CROSSED_CONFIG) $(CROSSED_OUT)/blocks $(CROSSED_OUT)/whole \
 	    > $(CROSSED_OUT)/table.md

@@ -4,7 +4,8 @@
 # Usage: tclsh scripts/crossed_table.tcl CONFIG RUN_FOLDER...
 # Each RUN_FOLDER is the --out folder of one signoff sim call. Figures come
 # from each run's run.log and, for a bench with a post script, its post.log.
-# A bench that did not run or did not print a figure shows as such.
+# A bench that did not run or did not print a figure shows as such. A bench
+# may be listed twice, for two tables of its figures.
 
 proc fail {message} {
     puts stderr "crossed_table: $message"
@@ -17,8 +18,8 @@ set figures {
     write   {write_margin_ns write_errors}
     decoder {errors t_rsel_ns t_wsel_ns}
     header  {t_ramp_ns i_inrush_ma vddp_drop_mv t_discharge_ns i_leak_na}
-    paths   {m_pch_off_ps m_pch_on_ps m_write_hold_ps m_latch_ps m_decode_ps}
     macro   {errors t_access_ns t_hold_ns t_wake_ns t_ready_ns}
+    macro   {m_pch_off_ps m_pch_on_ps m_write_hold_ps m_latch_ps m_decode_ps}
 }
 
 if {[llength $argv] < 2} {fail "usage: tclsh scripts/crossed_table.tcl CONFIG RUN_FOLDER..."}

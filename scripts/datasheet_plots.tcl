@@ -66,7 +66,7 @@ set multiplot layout 3,1 title 'Wake and reads at tt, 1.80 V, 25 C (model refere
 set grid
 set key outside right
 set ylabel 'V'
-set xrange \[15:95\]
+set xrange \[15:72\]
 set format x ''
 plot '$wave' using (\$1*1e9):2 with lines title 'clk', '' using (\$3*1e9):4 with lines title 'sleep'
 plot '$wave' using (\$1*1e9):8 with lines title 'VDDP', '' using (\$1*1e9):6 with lines title 'ready'

@@ -2,10 +2,9 @@
 # gen_benches.tcl  writes the whole-macro testbench decks
 # ============================================================================
 # Usage: tclsh scripts/gen_benches.tcl
-# Writes bench/macro.sp, bench/fast.sp, bench/power.sp, bench/sleep.sp,
-# bench/paths.sp and bench/model_ref.sp, which are committed. Each deck
-# drives the pins of lobrf through 1 kOhm with 100 ps edges and loads each
-# output with 20 fF.
+# Writes bench/macro.sp, bench/fast.sp, bench/power.sp, bench/sleep.sp and
+# bench/model_ref.sp, which are committed. Each deck drives the pins of
+# lobrf through 1 kOhm with 100 ps edges and loads each output with 20 fF.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -99,9 +98,14 @@ proc sleep_points {changes} {
 }
 
 # ---------------------------------------------------------------- stimulus
+# A ramp of 0 gives a steady supply, for a deck with initial contents.
 proc stimulus {edges sleep mode ramp} {
     set out "* ---------------------------------------------------------------- supply\n"
-    append out "VDD VDD 0 pwl(0 0 ${ramp}n {vdd})\n"
+    if {$ramp > 0} {
+        append out "VDD VDD 0 pwl(0 0 ${ramp}n {vdd})\n"
+    } else {
+        append out "VDD VDD 0 {vdd}\n"
+    }
     append out "VSS VSS 0 0\n"
     append out "\n* ---------------------------------------------------------------- clock and sleep\n"
     append out [pwl_line clk clk [clock_points $edges]]
@@ -137,11 +141,11 @@ proc stimulus {edges sleep mode ramp} {
 #   active_end end of the window for the VDDP drop (s): the next edge, 10 ns
 #              on, or 3 ns after sleep rises in the cycle, because the sleep
 #              delay keeps the header on for at least 3.9 ns after that
+# memory holds the words known before the first edge and held the word
+# dout starts with, for a deck with initial contents.
 # compose reads a list of numbers as one expression, so no entry may be
 # negative: -1 -1 would be read as -2.
-proc cycle_table {edges sleep} {
-    set memory [dict create]
-    set held 256
+proc cycle_table {edges sleep {memory {}} {held 256}} {
     set columns {edge_t next_t ready_exp dout_exp timed wake_t woke quiet active_end}
     foreach column $columns { set $column {} }
     set previous_ready 0
@@ -199,11 +203,11 @@ proc selects {} {
 }
 
 # dword is dout as a number, so one find compares all eight bits.
-proc checks {edges sleep} {
+proc checks {edges sleep {memory {}} {held 256}} {
     global sample ready_at
     set word {}
     for {set b 0} {$b < 8} {incr b} { lappend word "[expr {1 << $b}] * (v(dout$b) gt vh)" }
-    set out [cycle_table $edges $sleep]
+    set out [cycle_table $edges $sleep $memory $held]
     append out "\nlet dword = [join $word { + }]\n"
     append out "let gap = v(vdd) - v(xdut.vddp)\nlet draw = -i(vdd)\n"
     append out [string map [list @SAMPLE@ $sample @READY@ $ready_at @SELECTS@ [selects]] {
@@ -317,6 +321,39 @@ echo "storage_split_vdd = $&storage_split_vdd"
     return $out
 }
 
+# ---------------------------------------------------------------- initial contents
+# Initial conditions on every storage node and output latch. Word w, bit b
+# lies in cell w/2 of column 2b + w%2. Words missing from contents hold 0,
+# one and zero are the levels of a stored 1 and 0, and latch is the word
+# dout starts with. A deck with initial contents starts with a steady supply
+# and uic: the operating point of the powered macro does not converge
+# (dynamic gmin stepping ran for over 8 minutes at tt), and a ramped supply
+# would lose the contents. The other nodes settle within the first 20 ns.
+proc contents_ic {contents latch {one "{vdd}"} {zero 0}} {
+    set out "\n* ---------------------------------------------------------------- initial contents\n"
+    for {set b 0} {$b < 8} {incr b} {
+        foreach half {0 1} {
+            set nodes {}
+            for {set row 0} {$row < 16} {incr row} {
+                set word [expr {2 * $row + $half}]
+                set value [expr {[dict exists $contents $word] ? [dict get $contents $word] : 0}]
+                set cell xdut.xarr.xc${b}_$half.x$row
+                lassign [expr {[bit $value $b] ? [list $one $zero] : [list $zero $one]}] q qb
+                lappend nodes "v(${cell}_q)=$q v(${cell}_qb)=$qb"
+            }
+            append out ".ic [join [lrange $nodes 0 3] { }]\n"
+            foreach first {4 8 12} {
+                append out "+ [join [lrange $nodes $first [expr {$first + 3}]] { }]\n"
+            }
+        }
+    }
+    for {set b 0} {$b < 8} {incr b} {
+        lassign [expr {[bit $latch $b] ? [list $one $zero] : [list $zero $one]}] la lb
+        append out ".ic v(xdut.xmrg$b.la)=$la v(xdut.xmrg$b.lb)=$lb\n"
+    }
+    return $out
+}
+
 proc report {names} {
     set scale {t_access_ns {tacc 1e9} t_hold_ns {thold 1e9} t_wake_ns {twake 1e9}
         t_ready_ns {tready 1e9} vddp_drop_mv {drop 1e3} i_inrush_ma {surge 1e3}}
@@ -375,7 +412,8 @@ proc all_selects {} {
 # and left while the clock is stopped high, a wake whose first cycle must do
 # nothing, a second round of writes and reads, a sleep risen 1.5 ns before an
 # edge whose operation must be dropped, the clock stopped low for 200 ns, and
-# a wake with sleep falling 1.5 ns before an edge.
+# a wake released just past a falling edge with the clock running, the
+# latest release relative to the first read.
 proc macro_schedule {} {
     global pattern inverse
     set p $pattern
@@ -404,45 +442,95 @@ proc macro_schedule {} {
     # awake edge: its operation is dropped, and this stray write must not land
     lappend e [op rise $t fall [expr {$t+5}] we 1 waddr 10 din $n raddr 10 quiet 1]
     set t [expr {$t + 10}]
-    # second round: reads alternate P and ~P; writes flip every word
+    # second round: reads alternate P and ~P; writes flip every word. The
+    # races are taken at the edge that reads ~P from w0 and writes w10.
     foreach {we wa din ra} [list 1 31 $p 0  1 0 $n 21  1 21 $p 10  1 10 $n 0  0 0 0 31  0 0 0 10] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
+    set races [dict get [lindex $e end-2] rise]
+    lset e 8 [dict merge [lindex $e 8] [dict create wake $wake1]]
     # sleep rises 1.5 ns before this edge, so its write of w21 and its read
     # of w31 are dropped whole; the clock then stops low for 200 ns
     set sleep2 [expr {$t - 1.5}]
     lappend e [op rise $t fall [expr {$t+5}] we 1 waddr 21 din $n raddr 31 quiet 1]
     set t [expr {$t + 205}]
-    # wake with sleep falling 1.5 ns before an edge
-    set wake2 [expr {$t - 1.5}]
-    lappend e [op rise $t fall [expr {$t+5}] raddr 21]
-    set t [expr {$t + 10}]
-    lappend e [op rise $t fall [expr {$t+5}] raddr 21 quiet 1]
-    set t [expr {$t + 10}]
+    # the clock resumes while asleep, and sleep falls just past a falling
+    # edge, so sleep_q clears only at the next one
+    set wake2 [expr {$t + 5.3}]
+    foreach step {1 2 3} {
+        lappend e [op rise $t fall [expr {$t+5}] raddr 21 quiet 1]
+        set t [expr {$t + 10}]
+    }
     # w21 still holds P, because the write at the sleep edge was dropped
     foreach {we wa din ra} [list 1 31 $n 21  0 0 0 31] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
-    set first [expr {[llength $e] - 2}]
-    lset e $first [dict merge [lindex $e $first] [dict create wake $wake2]]
+    lset e end-1 [dict merge [lindex $e end-1] [dict create wake $wake2]]
     lappend e [op rise $t fall [expr {$t+5}] raddr 31]
     set sleep [list {0 1} [list [expr {20 + 1}] 0] [list $sleep1 1] [list $wake1 0] [list $sleep2 1] [list $wake2 0]]
-    return [list $e $sleep [list $wake1 $wake2]]
+    return [list $e $sleep [list $wake1 $wake2] $races]
 }
 
-lassign [macro_schedule] edges sleep releases
+# The five races of the read and write paths, at the read of a 1 in bit 0
+# from w0 (row 0 of column 0) and the write of w10 at the same edge. Each is
+# taken at 0.2 VDD for a falling select or a rising upper-device gate, 0.75
+# VDD for pchb and 0.5 VDD for a latch enable.
+proc race_checks {at} {
+    return [string map [list @AT@ $at @CELL@ xdut.xarr.xc0_0.x0] {
+* ---------------------------------------------------------------- races
+let top = 2 * vh
+let hi = 0.75 * top
+let lo = 0.2 * top
+let near = 0.8 * top
+
+* precharge off before the upper device conducts
+meas tran pch_off when v(xdut.pchb)=$&hi td=@AT@n rise=1
+meas tran upper_on when v(@CELL@_n)=$&lo td=@AT@n rise=1
+let m_pch_off_ps = (upper_on - pch_off) * 1e12
+echo "m_pch_off_ps = $&m_pch_off_ps"
+
+* precharge on only after the read select is below threshold
+meas tran sel_off when v(xdut.rsel0)=$&lo td=@AT@n fall=1
+meas tran pch_on when v(xdut.pchb)=$&hi td=@AT@n fall=1
+let m_pch_on_ps = (pch_on - sel_off) * 1e12
+echo "m_pch_on_ps = $&m_pch_on_ps"
+
+* write latches reopen only after the write select is below threshold
+meas tran wsel_off when v(xdut.wsel10)=$&lo td=@AT@n fall=1
+meas tran wle_open when v(xdut.wle)=$&vh td=@AT@n fall=1
+let m_write_hold_ps = (wle_open - wsel_off) * 1e12
+echo "m_write_hold_ps = $&m_write_hold_ps"
+
+* output latch closed before the NAND output falls
+meas tran latch_shut when v(xdut.xmrg0.en)=$&vh td=@AT@n fall=1
+meas tran nand_fall when v(xdut.xmrg0.nd)=$&near td=@AT@n fall=1
+let m_latch_ps = (nand_fall - latch_shut) * 1e12
+echo "m_latch_ps = $&m_latch_ps"
+
+* the address that enters when the read latches reopen (w31, the
+* complement of w0) decodes after the domino foot is off
+meas tran foot_off when v(xdut.pclk)=$&lo td=@AT@n fall=1
+meas tran next_dec when v(xdut.rdec31)=$&lo td=@AT@n rise=1
+let m_decode_ps = (next_dec - foot_off) * 1e12
+echo "m_decode_ps = $&m_decode_ps"
+}]
+}
+
+lassign [macro_schedule] edges sleep releases races
 set stop [expr {[dict get [lindex $edges end] rise] + 2}]
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
 set written {xc0_0.x0 xc7_0.x0 xc0_1.x15 xc7_1.x15 xc0_0.x5 xc7_1.x10}
 append text [save_list [concat [all_selects] [lmap c $written {string cat v(xdut.xarr. $c _q)}] \
-    [lmap c $written {string cat v(xdut.xarr. $c _qb)}]]]
+    [lmap c $written {string cat v(xdut.xarr. $c _qb)}] \
+    {v(xdut.pchb) v(xdut.xarr.xc0_0.x0_n) v(xdut.wle) v(xdut.pclk) v(xdut.rdec31) v(xdut.xmrg0.en) v(xdut.xmrg0.nd)}]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges $sleep]
 append text [empty_checks $releases]
 append text [storage_checks $written]
+append text [race_checks $races]
 append text [report {t_access_ns t_hold_ns t_wake_ns t_ready_ns vddp_drop_mv i_inrush_ma}]
 append text ".endc\n"
 write_deck macro "lobrf macro bench: pattern across two sleep and wake cycles" $text
@@ -483,15 +571,27 @@ append text ".endc\n"
 write_deck fast "lobrf fast bench: the macro pattern at 150 MHz" $text
 
 # ---------------------------------------------------------------- power
-# A read and a write every cycle; data, write and read addresses all toggle.
-lassign [short_schedule 10.0 [list 1 0 $p 31  1 31 $n 0  1 0 $p 31  1 31 $n 0]] edges sleep
+# A read and a write every cycle, with alternating data and addresses.
+# The four written words start with the complement of what is written, so
+# every write flips all eight cells, and every read toggles dout.
+set contents [dict create 0 $n 31 $p 10 $n 21 $p]
+lassign [short_schedule 10.0 [list 1 0 $p 10  1 31 $n 0  1 10 $p 31  1 21 $n 10]] edges sleep
 set from [dict get [lindex $edges 2] rise]
 set to   [dict get [lindex $edges end] rise]
-set text [stimulus $edges $sleep plain 2]
-append text "\n.tran 20p [expr {$to + 1}]n 0 200p\n\n.control\n"
+set text [stimulus $edges $sleep plain 0]
+append text [contents_ic $contents $p]
+append text [string map [list @STOP@ [expr {$to + 1}]] {
+* Gear integration: with the trapezoidal rule the supply current swings by
+* about +/-115 uA on every step in the quiet part of each cycle, and the
+* average reads 0.8% high.
+.option method=gear
+.tran 20p @STOP@n 0 200p uic
+
+.control
+}]
 append text [save_list [all_selects]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
-append text [checks $edges $sleep]
+append text [checks $edges $sleep $contents $p]
 append text [report {}]
 append text "meas tran supply avg i(vdd) from=${from}n to=${to}n\n"
 append text "let p_active_mw = -supply * 2 * vh * 1000\n"
@@ -500,98 +600,76 @@ append text ".endc\n"
 write_deck power "lobrf power bench: a read and a write every cycle" $text
 
 # ---------------------------------------------------------------- sleep
-# One edge to turn the discharge on, then the clock stays low.
+# The cells and output latches hold all 1s, then all 0s, from initial
+# conditions, and the second run takes them again after alterparam and
+# reset. One edge, then the clock stays low. tools/settle.tcl reads the two
+# current files and prints the settled current of each pattern. 256 us keeps
+# a doubling window in hand, because at tt the 0s first agree within 1.9%,
+# in the window from 64 to 128 us.
+set sleep_end 256
+set ones [dict create]
+for {set w 0} {$w < 32} {incr w} { dict set ones $w 0xFF }
 set edges [list [op rise 20.0 fall 25.0]]
-set text [stimulus $edges {{0 1}} plain 2]
-append text "\n.tran 100p 400n 0 500p\n\n.control\n"
-append text [save_list {}]
-append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n"
-append text "meas tran leak avg i(vdd) from=200n to=400n\n"
-append text "let i_sleep_na = -leak * 1e9\n"
-append text "echo \"i_sleep_na = \$&i_sleep_na\"\n"
-append text "meas tran vddp_sleep max v(xdut.vddp) from=200n to=400n\n"
-append text "let vddp_sleep_mv = vddp_sleep * 1000\n"
-append text "echo \"vddp_sleep_mv = \$&vddp_sleep_mv\"\n"
-append text "let dout_changes = 0\n"
-for {set b 0} {$b < 8} {incr b} {
-    append text "meas tran h$b find v(dout$b) at=30n\n"
-    append text "meas tran f$b find v(dout$b) at=400n\n"
-    append text "let dout_changes = dout_changes + ((h$b gt vh) ne (f$b gt vh))\n"
-}
-append text "echo \"dout_changes = \$&dout_changes\"\n"
-append text ".endc\n"
-write_deck sleep "lobrf sleep bench: supply current asleep, clock stopped low" $text
+set text [stimulus $edges {{0 1}} plain 0]
+append text [contents_ic $ones 0xFF "{stored * vdd}" "{(1 - stored) * vdd}"]
+append text ".param stored=1\n"
+append text [string map [list @END@ $sleep_end] {
+* With the trapezoidal rule the current of an ideal supply rings on every
+* step, and an average of it keeps a residue that moves with the step cap.
+.option method=gear
+.tran 1n @END@u 0 100n uic
 
-# ---------------------------------------------------------------- paths
-# Back-to-back writes down one even column with toggling data, and reads of
-# the words just written. The races are taken at edge 4 (a read of a 1 in bit
-# 0 from word 2, row 1 of column 0) and edge 3 (the write of word 2).
-lassign [short_schedule 10.0 [list 1 0 $p 21  1 2 $n 0  1 4 $p 2  1 6 $n 4  0 0 0 6]] edges sleep
-set stop [expr {[dict get [lindex $edges end] rise] + 2}]
-set read  [dict get [lindex $edges 4] rise]
-set write [dict get [lindex $edges 3] rise]
-# The column is simulated as its extraction, where the cell's inner nets
-# are flattened (x1.n becomes x1_n).
-set cell  xdut.xarr.xc0_0.x1
-set text [stimulus $edges $sleep window 2]
-append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
-append text [save_list [concat [all_selects] [list v(xdut.pchb) v(${cell}_n) v(xdut.wle) \
-    v(xdut.pclk) v(xdut.rdec29) v(xdut.xmrg0.en) v(xdut.xmrg0.nd)]]]
-append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\nlet top = 2 * vh\n"
-append text "let hi = 0.75 * top\nlet lo = 0.2 * top\nlet near = 0.8 * top\n"
-append text [checks $edges $sleep]
-append text [report {t_access_ns}]
-append text [string map [list @READ@ $read @WRITE@ $write @CELL@ $cell] {
-* precharge off before the upper device conducts
-meas tran pch_off when v(xdut.pchb)=$&hi td=@READ@n rise=1
-meas tran upper_on when v(@CELL@_n)=$&lo td=@READ@n rise=1
-let m_pch_off_ps = (upper_on - pch_off) * 1e12
-echo "m_pch_off_ps = $&m_pch_off_ps"
-
-* precharge on only after the read select is below threshold
-meas tran sel_off when v(xdut.rsel2)=$&lo td=@READ@n fall=1
-meas tran pch_on when v(xdut.pchb)=$&hi td=@READ@n fall=1
-let m_pch_on_ps = (pch_on - sel_off) * 1e12
-echo "m_pch_on_ps = $&m_pch_on_ps"
-
-* write latches reopen only after the write select is below threshold
-meas tran wsel_off when v(xdut.wsel2)=$&lo td=@WRITE@n fall=1
-meas tran wle_open when v(xdut.wle)=$&vh td=@WRITE@n fall=1
-let m_write_hold_ps = (wle_open - wsel_off) * 1e12
-echo "m_write_hold_ps = $&m_write_hold_ps"
-
-* output latch closed before the NAND output falls
-meas tran latch_shut when v(xdut.xmrg0.en)=$&vh td=@READ@n fall=1
-meas tran nand_fall when v(xdut.xmrg0.nd)=$&near td=@READ@n fall=1
-let m_latch_ps = (nand_fall - latch_shut) * 1e12
-echo "m_latch_ps = $&m_latch_ps"
-
-* the address that enters when the read latches reopen (the complement of
-* word 2, held outside the setup and hold window) decodes after the domino
-* foot is off
-meas tran foot_off when v(xdut.pclk)=$&lo td=@READ@n fall=1
-meas tran next_dec when v(xdut.rdec29)=$&lo td=@READ@n rise=1
-let m_decode_ps = (next_dec - foot_off) * 1e12
-echo "m_decode_ps = $&m_decode_ps"
-
-let t_read_ns = t_access_ns
-echo "t_read_ns = $&t_read_ns"
+.control
 }]
-append text ".endc\n"
-write_deck paths "lobrf paths bench: read path delay and race margins" $text
+append text [save_list {}]
+append text [string map [list @END@ $sleep_end] {set wr_vecnames
+set wr_singlescale
+let vddp_max = 0
+let dout_changes = 0
+let k = 0
+foreach pattern ones zeros
+  if k gt 0
+    alterparam stored=0
+    reset
+  end
+  run
+  let vh = v(vdd)[length(v(vdd)) - 1] / 2
+  let i_drawn = -i(vdd)
+  wrdata sleep_{$pattern}.dat i_drawn
+
+  * VDDP off and dout unchanged while asleep
+  meas tran vddp_peak max v(xdut.vddp) from=1u to=@END@u
+  let vddp_max = max(vddp_max, vddp_peak)
+  foreach bit 0 1 2 3 4 5 6 7
+    meas tran held find v(dout$bit) at=30n
+    meas tran kept find v(dout$bit) at=@END@u
+    let dout_changes = dout_changes + ((held gt vh) ne (kept gt vh))
+  end
+  let k = k + 1
+end
+let vddp_sleep_mv = vddp_max * 1000
+echo "vddp_sleep_mv = $&vddp_sleep_mv"
+echo "dout_changes = $&dout_changes"
+.endc
+}]
+write_deck sleep "lobrf sleep bench: settled supply current asleep, clock stopped low" $text
 
 # ---------------------------------------------------------------- model reference
-# The model's reference read: two writes, then reads that alternate the two
-# words so every bit toggles. It is run by scripts/model_bench.tcl, which
-# puts the corner's models and cells ahead of it, and its waveforms are the
-# datasheet's read and wake plots.
-lassign [short_schedule 10.0 [list 1 0 $p 21  1 31 $n 0  0 0 0 31  0 0 0 0  0 0 0 31]] edges sleep
+# The model's reference read: the wake and three reads, each toggling every
+# bit. The cells and the output latches start with known contents, so the
+# first read after the wake, the slowest, is timed too. It is run by
+# scripts/model_bench.tcl, which puts the corner's models and cells ahead of
+# it, and its waveforms are the datasheet's read and wake plots.
+set contents [dict create 0 $p 10 $p 21 $n]
+lassign [short_schedule 10.0 [list 1 10 $n 0  1 21 $p 10  0 0 0 21]] edges sleep
+lset edges 2 [dict merge [lindex $edges 2] [dict create wake 21.0]]
 set stop [expr {[dict get [lindex $edges end] rise] + 2}]
-set text [stimulus $edges $sleep window 2]
-append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
+set text [stimulus $edges $sleep window 0]
+append text [contents_ic $contents $n]
+append text "\n.tran 20p ${stop}n 0 200p uic\n\n.control\n"
 append text [save_list [all_selects]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
-append text [checks $edges $sleep]
+append text [checks $edges $sleep $contents $n]
 append text [report {t_access_ns t_hold_ns}]
 append text "wrdata model_ref.dat v(clk) v(sleep) v(ready) v(xdut.vddp) v(dout0) v(dout1)\n"
 append text ".endc\n"

@@ -123,7 +123,16 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: tclsh tools/settle.tcl FIGURE FILE ?FILE ...?"
         exit 1
     }
-    if {[catch {settle::figures [lindex $argv 0] [lrange $argv 1 end]} lines]} {
+    # signoff starts a post script in the project root and ngspice writes
+    # into the run folder, so a relative name is read from $SIGNOFF_DIR.
+    set files {}
+    foreach path [lrange $argv 1 end] {
+        if {[file pathtype $path] eq "relative" && [info exists env(SIGNOFF_DIR)]} {
+            set path [file join $env(SIGNOFF_DIR) $path]
+        }
+        lappend files $path
+    }
+    if {[catch {settle::figures [lindex $argv 0] $files} lines]} {
         puts stderr "settle: $lines"
         exit 1
     }

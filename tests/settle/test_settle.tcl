@@ -67,6 +67,12 @@ foreach {name order} {worst_second {decay_ones decay_zeros} worst_first {decay_z
         && [near [figure $output t_settle_zeros_us] 16 0.01]}] $output
 }
 
+# ---------------------------------------------------------------- run folder
+set env(SIGNOFF_DIR) $cases
+lassign [run_settle i_sleep decay_ones.dat decay_zeros.dat] code output
+unset env(SIGNOFF_DIR)
+report run_folder [expr {!$code && [near [figure $output i_sleep_na] 20.0 0.01]}] $output
+
 # ---------------------------------------------------------------- failures
 foreach {name arguments expected} [list \
     still_falling   [list i_sleep [case_file falling_ones]]  "still settling" \
