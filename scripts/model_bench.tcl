@@ -102,5 +102,10 @@ if {[dict get $transistors errors] != 0} {
 }
 puts [format "ref_access_ns = %.6g" [dict get $transistors t_access_ns]]
 puts [format "ref_hold_ns = %.6g" [dict get $transistors t_hold_ns]]
+
+# The model's dout must turn X no later than the transistors' earliest
+# change, or a hold check with the model can pass where the macro fails.
+puts [format "hold_margin_ns = %.6g" \
+    [expr {[dict get $transistors t_hold_ns] - [dict get $model model_hold_ns]}]]
 puts [format "access_error_pct = %.4g" \
     [access_error_pct [dict get $model model_access_ns] [dict get $transistors t_access_ns]]]

@@ -7,7 +7,7 @@
 # PARAMFILE defaults to $SIGNOFF_DIR/lobrf_$SIGNOFF_CORNER.params.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools model_params.tcl]
+source [file join $root tools settle.tcl]
 
 proc fail {message} {
     puts stderr "model_blocks: $message"
@@ -18,30 +18,29 @@ proc fail {message} {
 # Decks in bench/model, longest first, and how many run at once. A second
 # deck runs beside the first only where the machine has cores to spare,
 # because signoff already runs a job a core.
-set decks    {read header seq}
+set decks    {read idle seq}
 set parallel [expr {[exec nproc] > 2 ? 2 : 1}]
 
 set cells {lobrf_seq lobrf_header lobrf_decoder lobrf_seldrv lobrf_column lobrf_merge lobrf_wrdrv}
 
-# Timed reads of read.sp: clock edge (s), value read in bit 0, its select
-# and its bitline. Word 21 holds 1 in the odd column, word 10 holds 0.
+# Timed reads of read.sp: clock edge (s), select, and the value and bitline
+# of bit 0. Bits 1 to 7 read the complement from the load column. Word 21
+# holds 1 in bit 0, in the odd column, and word 10 holds 0.
 set reads {
-    {75e-9  1 rsel21 lbl1}
-    {85e-9  0 rsel10 lbl0}
-    {95e-9  1 rsel21 lbl1}
-    {105e-9 0 rsel10 lbl0}
-    {115e-9 1 rsel21 lbl1}
+    {35e-9 rsel21 1 lbl1}
+    {45e-9 rsel10 0 lbl0}
+    {55e-9 rsel21 1 lbl1}
 }
-set idle_edge 35e-9
+set idle_edge 25e-9
 
-# The wake of header.sp, and the sequencer's events in seq.sp
-set header_from    29.5e-9
-set seq_clear_from 18e-9
-set seq_delay_from 30e-9
+# The wake of read.sp, and the sequencer's events in seq.sp
+set header_from    5e-9
+set seq_clear_from 7e-9
+set seq_delay_from 13e-9
 
-# Blocks with their instance counts and supply meters. The header's own
-# charge is its VDD charge less what it passes to VDDP. A column is the mean
-# of bit 0's even and odd columns.
+# Blocks with their instance counts and supply meters, the same in read.sp
+# and idle.sp. The header's own charge is its VDD charge less what it
+# passes to VDDP. A column is the mean of bit 0's even and odd columns.
 set blocks {
     {seq      1  {vqseq 1}}
     {header   1  {vqhdr 1 vqhdo -1}}
@@ -53,6 +52,21 @@ set blocks {
     {merge    8  {vqmd 1 vqmp 1}}
     {wrdrv    8  {vqwrd 1}}
 }
+
+# Asleep, VDDP sits at the discharge's few microvolts, and the VDDP meters
+# carry only the well leakage that the discharge returns to ground, so each
+# block's sleep current is its draw from VDD. The decoders, select drivers
+# and write drivers draw nothing from VDD.
+set sleepers {
+    {seq    1  {vqseq 1}}
+    {header 1  {vqhdr 1}}
+    {column 16 {vqc0d 0.5 vqc1d 0.5}}
+    {merge  8  {vqmd 1}}
+}
+
+# Settling windows double from these times, after the standby run's wake.
+set sleep_from   250e-9
+set standby_from 2e-6
 
 # ---------------------------------------------------------------- environment
 foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -134,10 +148,13 @@ puts $init "setcs sourcepath = ( \$sourcepath '$root' )"
 close $init
 cd $dir
 
+# ngspice writes its notes to stderr unbuffered, so they would break into
+# the figures on stdout; they go to a file of their own.
 proc start {deck} {
     global root dir running
     set log [open [file join $dir $deck.log] w]
-    set pipe [open |[list ngspice -b [file join $root bench model $deck.sp] 2>@1] r]
+    set pipe [open |[list ngspice -b [file join $root bench model $deck.sp] \
+        2> [file join $dir $deck.err]] r]
     fconfigure $pipe -blocking 0
     dict set running $pipe [list $deck $log]
     fileevent $pipe readable [list collect $pipe]
@@ -177,7 +194,7 @@ foreach deck $decks {
         fail "ngspice exited with [dict get $status $deck] on $deck.sp; see $log"
     }
     set text [slurp $log]
-    set bad [model_params::log_errors $text]
+    set bad [model_params::log_errors "$text\n[slurp [file join $dir $deck.err]]"]
     if {[llength $bad]} {
         fail "$deck.sp: [lindex $bad 0] (and [expr {[llength $bad] - 1}] more); see $log"
     }
@@ -198,22 +215,25 @@ if {[catch {
     }
     set measured {}
     foreach read $reads {
-        lassign $read edge value select bitline
-        lappend measured [list $value [model_params::read_stages $wave $edge $value $select $bitline]]
+        lassign $read edge select value bitline
+        foreach bit {0 1 2 3 4 5 6 7} {
+            if {$bit > 0} {
+                set value [expr {1 - [lindex $read 2]}]
+                set bitline lbl_r
+            }
+            lappend measured [list dout$bit $value \
+                [model_params::read_stages $wave $edge $value $select $bitline dout$bit]]
+        }
     }
     set timing [model_params::access_hold $measured]
+    set settle [model_params::settle_ns $wave $header_from]
 } message]} {
     fail "read.sp: $message"
 }
 set read1 [lindex [dict get $timing read1] 1]
 set read0 [lindex [dict get $timing read0] 1]
 
-# ---------------------------------------------------------------- header and sequencer
-if {[catch {
-    model_params::settle_ns [model_params::read_wave [file join $dir header_wave.txt]] $header_from
-} settle]} {
-    fail "header.sp: $settle"
-}
+# ---------------------------------------------------------------- sequencer
 if {[catch {
     model_params::chain_ns [model_params::read_wave [file join $dir seq_wave.txt]] \
         $seq_clear_from $seq_delay_from
@@ -226,11 +246,20 @@ if {[catch {
     foreach state {idle read write} {
         lassign [model_params::block_values $figures $blocks q $state fc] charge($state) total($state)
     }
-    foreach state {sleep standby} {
-        lassign [model_params::block_values $figures $blocks i $state na] current($state) sum($state)
-    }
 } message]} {
     fail $message
+}
+if {[catch {
+    foreach pattern {ones zeros} {
+        set wave [model_params::read_wave [file join $dir sleep_$pattern.txt]]
+        lassign [model_params::settled_blocks $wave $sleepers $sleep_from $settle::tolerance] \
+            current($pattern) sum($pattern)
+    }
+    set wave [model_params::read_wave [file join $dir standby.txt]]
+    lassign [model_params::settled_blocks $wave $blocks $standby_from $settle::tolerance] \
+        current(standby) sum(standby)
+} message]} {
+    fail "idle.sp: $message"
 }
 
 set params [dict create \
@@ -240,7 +269,7 @@ set params [dict create \
     t_dis_delay_ns   [dict get $chains dis_delay] \
     t_dis_clear_ns   [dict get $chains dis_clear] \
     t_settle_ns      $settle \
-    i_sleep_na       $sum(sleep) \
+    i_sleep_na       [expr {max($sum(ones), $sum(zeros))}] \
     i_standby_na     $sum(standby) \
     e_idle_pj        [model_params::energy_pj $total(idle) $vdd] \
     e_read_pj        [model_params::energy_pj $total(read) $vdd] \
@@ -261,16 +290,20 @@ dict for {stage delay} $read0 {
 }
 puts [format "t_read1_ns = %.4f" [lindex [dict get $timing read1] 0]]
 puts [format "t_read0_ns = %.4f" [lindex [dict get $timing read0] 0]]
+puts "access from [dict get $timing access_bit], hold from [dict get $timing hold_bit]"
 foreach state {idle read write} {
     dict for {block value} $charge($state) {
         puts [format "q_%s_%s_fc = %.3f" $block $state $value]
     }
 }
-foreach state {sleep standby} {
+foreach state {ones zeros standby} {
+    set suffix [expr {$state eq "standby" ? "standby" : "sleep_$state"}]
     dict for {block value} $current($state) {
-        puts [format "i_%s_%s_na = %.4f" $block $state $value]
+        puts [format "i_%s_%s_na = %.4f" $block $suffix $value]
     }
 }
+puts [format "i_sleep_ones_na = %.4f" $sum(ones)]
+puts [format "i_sleep_zeros_na = %.4f" $sum(zeros)]
 dict for {name value} $params {
     puts [format "%s = %.4f" $name $value]
 }

@@ -182,16 +182,16 @@ proc model_params::half_supply {wave} {
 }
 
 # ---------------------------------------------------------------- read path
-# One read of a bit, whose clock edge is due at edge (s). A read of 1 runs
+# One read of one bit, whose clock edge is due at edge (s). A read of 1 runs
 # clk to select, select to bitline and bitline to dout. A read of 0 leaves
 # the bitline precharged, so dout falls as soon as the output latch opens,
 # and runs clk to pclk and pclk to dout. dout must hold the other value at
 # the clock edge and change first in the direction read, as the macro bench
 # requires of every timed read. Returns a dict of stage delays in ns.
-proc model_params::read_stages {wave edge value select bitline} {
+proc model_params::read_stages {wave edge value select bitline dout} {
     set half [half_supply $wave]
     set clock [crossing $wave v(clk) $half rise [expr {$edge - 0.5e-9}]]
-    set held [value_at $wave v(dout0) $clock]
+    set held [value_at $wave v($dout) $clock]
     if {$value == 1} {
         set expected rise
         set other fall
@@ -204,11 +204,11 @@ proc model_params::read_stages {wave edge value select bitline} {
         error "a read returns 0 or 1, not $value"
     }
     if {$stale} {
-        error [format "dout0 already reads %d at the edge at %.4g s" $value $edge]
+        error [format "%s already reads %d at the edge at %.4g s" $dout $value $edge]
     }
-    set out [crossing $wave v(dout0) $half $expected $clock]
-    if {![catch {crossing $wave v(dout0) $half $other $clock} wrong] && $wrong < $out} {
-        error [format "dout0 %ss before it %ss after the edge at %.4g s" $other $expected $edge]
+    set out [crossing $wave v($dout) $half $expected $clock]
+    if {![catch {crossing $wave v($dout) $half $other $clock} wrong] && $wrong < $out} {
+        error [format "%s %ss before it %ss after the edge at %.4g s" $dout $other $expected $edge]
     }
     if {$value == 1} {
         set rising [crossing $wave v($select) $half rise $clock]
@@ -235,21 +235,23 @@ proc model_params::path_ns {stages} {
     return $total
 }
 
-# reads: a list of {value stages}. Access is the slowest path of either
-# value, and hold the fastest, since the earliest change of dout after an
-# edge is the fastest path of all reads. The stages of the slowest read of
-# each value are returned as well.
+# reads: a list of {bit value stages}, one for each bit of each timed read.
+# Access is the slowest path of any bit, and hold the fastest, since the
+# model moves all eight bits of dout at once. The stages of the slowest
+# read of each value are returned as well, each with its bit, and the bits
+# that set the access and the hold.
 proc model_params::access_hold {reads} {
     set slowest [dict create]
     set hold ""
     foreach read $reads {
-        lassign $read value stages
+        lassign $read bit value stages
         set path [path_ns $stages]
         if {![dict exists $slowest $value] || $path > [lindex [dict get $slowest $value] 0]} {
-            dict set slowest $value [list $path $stages]
+            dict set slowest $value [list $path $stages $bit]
         }
         if {$hold eq "" || $path < $hold} {
             set hold $path
+            set hold_bit $bit
         }
     }
     foreach value {0 1} {
@@ -257,9 +259,14 @@ proc model_params::access_hold {reads} {
             error "no read of $value, so the worst of both cannot be taken"
         }
     }
-    set access [expr {max([lindex [dict get $slowest 0] 0], [lindex [dict get $slowest 1] 0])}]
-    return [dict create access $access hold $hold \
-        read0 [dict get $slowest 0] read1 [dict get $slowest 1]]
+    set worst [expr {[lindex [dict get $slowest 0] 0] > [lindex [dict get $slowest 1] 0] ? 0 : 1}]
+    return [dict create \
+        access     [lindex [dict get $slowest $worst] 0] \
+        access_bit [lindex [dict get $slowest $worst] 2] \
+        hold       $hold \
+        hold_bit   $hold_bit \
+        read0      [lrange [dict get $slowest 0] 0 1] \
+        read1      [lrange [dict get $slowest 1] 0 1]]
 }
 
 # ---------------------------------------------------------------- header and sequencer
@@ -303,6 +310,47 @@ proc model_params::block_values {figures blocks prefix state unit} {
         }
         dict set values $name $value
         set total [expr {$total + $count * $value}]
+    }
+    return [list $values $total]
+}
+
+# ---------------------------------------------------------------- settled currents
+# The trace of one block's supply current: the sum of its meters' currents,
+# each with its weight.
+proc model_params::block_trace {wave meters} {
+    set sum {}
+    foreach {meter weight} $meters {
+        set values [trace $wave i($meter)]
+        if {![llength $sum]} {
+            set sum [lmap value $values {expr {$weight * $value}}]
+        } else {
+            set sum [lmap total $sum value $values {expr {$total + $weight * $value}}]
+        }
+    }
+    return $sum
+}
+
+# blocks: a list of {name count meters}, as for block_values. Each block's
+# current is settled over windows that double from from (s) to the end of
+# the run, with tools/settle.tcl as for the macro's sleep current, and must
+# come out a supply draw. Returns the current of one instance of each block
+# in nA, and the sum over all instances.
+proc model_params::settled_blocks {wave blocks from tolerance} {
+    set bounds [settle::bounds $from [lindex [trace $wave time] end]]
+    set values [dict create]
+    set total 0.0
+    foreach block $blocks {
+        lassign $block name count meters
+        dict set wave $name [block_trace $wave $meters]
+        if {[catch {settle::settled $wave $name $bounds $tolerance} result]} {
+            error "block $name: $result"
+        }
+        set current [expr {[dict get $result mean] * 1e9}]
+        if {!($current > 0)} {
+            error [format "block %s settles at %.4g nA, which is not a supply draw" $name $current]
+        }
+        dict set values $name $current
+        set total [expr {$total + $count * $current}]
     }
     return [list $values $total]
 }
@@ -367,6 +415,33 @@ proc model_params::params_text {name corner vdd temp params} {
         }
     }
     return $text
+}
+
+# A parameter file as a dict of name and value. The values of the names in
+# words are words, and every other value a number.
+proc model_params::read_params {path {words corner}} {
+    variable number
+    if {[catch {open $path} channel]} {
+        error "$path: no such file"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+    set params [dict create]
+    set line_number 0
+    foreach line $lines {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} {
+            error "$path line $line_number: '$line' is not a name and a value"
+        }
+        lassign $line name value
+        if {$name ni $words && ![regexp $number $value]} {
+            error "$path line $line_number: $name is '$value', not a number"
+        }
+        dict set params $name $value
+    }
+    return $params
 }
 
 proc model_params::write_params {path corner vdd temp params} {

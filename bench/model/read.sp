@@ -1,35 +1,37 @@
-lobrf model bench: read path and cycle charge of bit 0
+lobrf model bench: read path of all eight bits and cycle charge
 * ============================================================================
-* read.sp  bit 0 in the whole periphery, reads, writes and charge
+* read.sp  read path of all eight bits, wake and cycle charge
 * ============================================================================
 * Bit 0 (both its columns, its merge and its write driver) sits in the whole
-* periphery: sequencer, header, both decoders and both select drivers. The
-* other seven bits are a load column, seven merges and seven write drivers
-* on the shared nets, and the precharge gates of the thirteen columns not
-* held. Each measured block takes its supplies through its own 0 V source,
-* so its charge is read apart from the others.
+* periphery: sequencer, header, both decoders and both select drivers. Bits
+* 1 to 7 each have their own merge, output latch, driver and pin load, fed
+* by one load column, and the thirteen columns not held leave their
+* precharge gates. Each measured block takes its supplies through its own
+* 0 V source, so its charge is read apart from the others.
 *
-* Word 10 (row 5 of the even column) holds 0 in bit 0 and word 21 (row 10
-* of the odd column) holds 1, so the reads alternate 0 and 1 and every
-* address bit toggles. Inputs change 1 ns after a rising edge, as in the
-* power bench.
+* The cells and the output latches start from initial conditions, so no
+* cycle is spent writing them. Word 21 (row 10 of the odd column) holds 1
+* in bit 0 and 0 in bits 1 to 7, word 10 (row 5 of the even column) the
+* complement, and dout holds the complement of word 21 from before the
+* sleep, so every bit toggles at every read, the first after the wake too.
+* Inputs change 1 ns after a rising edge.
 *
-*   5 ns           W0; its falling edge clears sleep_q and turns the header on
-*   35 ns          W1, ready low; the idle cycle is 35-45 ns
-*   45 ns          W2, read 21
-*   55 to 85 ns    W3-W6, write 10, 21, 10, 21 and read 21, 10, 21, 10
-*   95 to 115 ns   W7-W9, read 21, 10, 21
-*   120 ns         clock stopped low; standby current at 135-155 ns
+*   5 ns      W0; its falling edge clears sleep_q and turns the header on
+*   25 ns     W1, ready low; the idle cycle is 25-35 ns
+*   35-55 ns  W2-W4, read 21, 10, 21, all three timed; the read cycles are
+*             taken at 35-55 ns
+*   65-75 ns  W5-W6, write 21 and 10 with the data they hold and read 10
+*             and 21; the write cycles are taken at 65-85 ns
 *
-* The write cycles are taken at 65-85 ns and the read cycles at 95-115 ns.
-* Each window holds two cycles' edges and the setups of the cycles after
-* them, all of the same kind. The reads at W5 to W9 toggle every bit.
+* Each charge window holds two cycles' edges, one read of each value in
+* bit 0, and the setups of the cycles after them, all of the same kind. The
+* run stops at 85 ns, where the next write cycle would begin.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
 * ---------------------------------------------------------------- supplies
-VDD    VDD  0 pwl(0 0 2n {vdd})
+VDD    VDD  0 {vdd}
 VSS    VSS  0 0
 
 * Block supply meters
@@ -51,15 +53,12 @@ VQWRD  VDDP     vddp_w    0
 * ---------------------------------------------------------------- clock and sleep
 VCLK   clk_src 0 pwl(0 0
 + 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0
++ 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0
 + 35n 0 35.1n {vdd} 40n {vdd} 40.1n 0
 + 45n 0 45.1n {vdd} 50n {vdd} 50.1n 0
 + 55n 0 55.1n {vdd} 60n {vdd} 60.1n 0
 + 65n 0 65.1n {vdd} 70n {vdd} 70.1n 0
-+ 75n 0 75.1n {vdd} 80n {vdd} 80.1n 0
-+ 85n 0 85.1n {vdd} 90n {vdd} 90.1n 0
-+ 95n 0 95.1n {vdd} 100n {vdd} 100.1n 0
-+ 105n 0 105.1n {vdd} 110n {vdd} 110.1n 0
-+ 115n 0 115.1n {vdd} 120n {vdd} 120.1n 0)
++ 75n 0 75.1n {vdd} 80n {vdd} 80.1n 0)
 RCLK   clk_src clk 1k
 VSLP   sleep_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 RSLP   sleep_src sleep 1k
@@ -68,15 +67,15 @@ RSLP   sleep_src sleep 1k
 * rodd is high while word 21 is presented for reading and reven while word
 * 10 is, and wodd and weven likewise for writing. Each address pin takes the
 * one that matches its bit of the two words. din_rest feeds the other bits.
-VRODD  rodd_src  0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd}
-+ 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0 106n 0 106.1n {vdd})
-VREVN  reven_src 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0
-+ 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd} 106n {vdd} 106.1n 0)
-VWODD  wodd_src  0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd})
-VWEVN  weven_src 0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0)
-VWE    we_src    0 pwl(0 0 46n 0 46.1n {vdd} 86n {vdd} 86.1n 0)
-VDIN   din_src   0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd})
-VDINR  dinr_src  0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0)
+VRODD  rodd_src  0 pwl(0 {vdd} 36n {vdd} 36.1n 0 46n 0 46.1n {vdd}
++ 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0)
+VREVN  reven_src 0 pwl(0 0 36n 0 36.1n {vdd} 46n {vdd} 46.1n 0
++ 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd})
+VWODD  wodd_src  0 pwl(0 {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd})
+VWEVN  weven_src 0 pwl(0 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0)
+VWE    we_src    0 pwl(0 0 56n 0 56.1n {vdd})
+VDIN   din_src   0 pwl(0 {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd})
+VDINR  dinr_src  0 pwl(0 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0)
 RRA0   rodd_src  raddr0   1k
 RRA1   reven_src raddr1   1k
 RRA2   rodd_src  raddr2   1k
@@ -135,9 +134,9 @@ XC1    rsel1 rsel3 rsel5 rsel7 rsel9 rsel11 rsel13 rsel15 rsel17 rsel19 rsel21 r
 + rsel27 rsel29 rsel31 wsel1 wsel3 wsel5 wsel7 wsel9 wsel11 wsel13 wsel15 wsel17 wsel19
 + wsel21 wsel23 wsel25 wsel27 wsel29 wsel31 wbl1 wblb1 lbl1 pchb vdd_c1 vddp_c1 VSS
 + lobrf_column
-XMRG   lbl0 lbl1 pclk ren iso dout0 vdd_m vddp_m VSS lobrf_merge
+XMRG0  lbl0 lbl1 pclk ren iso dout0 vdd_m vddp_m VSS lobrf_merge
 XWRD   din wle wbl0 wblb0 wbl1 wblb1 vddp_w VSS lobrf_wrdrv
-CDOUT  dout0 VSS 20f   $ pin load
+CDOUT0 dout0 VSS 20f   $ pin load
 
 * ---------------------------------------------------------------- other bits
 * The load column stands for the cells of words 10 and 21 in bits 1 to 7:
@@ -148,13 +147,13 @@ XCL    rsel10 rsel10 rsel10 rsel10 rsel10 rsel10 rsel10
 + wsel10 wsel10 wsel10 wsel10 wsel10 wsel10 wsel10
 + wsel21 wsel21 wsel21 wsel21 wsel21 wsel21 wsel21 wsel0 wsel0
 + wbl_r wblb_r lbl_r pchb VDD VDDP VSS lobrf_column
-XMR1   lbl_r lbl_r pclk ren iso dout1 VDD VDDP VSS lobrf_merge
-XMR2   lbl_r lbl_r pclk ren iso dout2 VDD VDDP VSS lobrf_merge
-XMR3   lbl_r lbl_r pclk ren iso dout3 VDD VDDP VSS lobrf_merge
-XMR4   lbl_r lbl_r pclk ren iso dout4 VDD VDDP VSS lobrf_merge
-XMR5   lbl_r lbl_r pclk ren iso dout5 VDD VDDP VSS lobrf_merge
-XMR6   lbl_r lbl_r pclk ren iso dout6 VDD VDDP VSS lobrf_merge
-XMR7   lbl_r lbl_r pclk ren iso dout7 VDD VDDP VSS lobrf_merge
+XMRG1  lbl_r lbl_r pclk ren iso dout1 VDD VDDP VSS lobrf_merge
+XMRG2  lbl_r lbl_r pclk ren iso dout2 VDD VDDP VSS lobrf_merge
+XMRG3  lbl_r lbl_r pclk ren iso dout3 VDD VDDP VSS lobrf_merge
+XMRG4  lbl_r lbl_r pclk ren iso dout4 VDD VDDP VSS lobrf_merge
+XMRG5  lbl_r lbl_r pclk ren iso dout5 VDD VDDP VSS lobrf_merge
+XMRG6  lbl_r lbl_r pclk ren iso dout6 VDD VDDP VSS lobrf_merge
+XMRG7  lbl_r lbl_r pclk ren iso dout7 VDD VDDP VSS lobrf_merge
 XWR1   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
 XWR2   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
 XWR3   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
@@ -162,13 +161,13 @@ XWR4   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
 XWR5   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
 XWR6   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
 XWR7   din_rest wle wbl_r wblb_r wbl_r wblb_r VDDP VSS lobrf_wrdrv
-CDR1   dout1 VSS 20f   $ pin load
-CDR2   dout2 VSS 20f   $ pin load
-CDR3   dout3 VSS 20f   $ pin load
-CDR4   dout4 VSS 20f   $ pin load
-CDR5   dout5 VSS 20f   $ pin load
-CDR6   dout6 VSS 20f   $ pin load
-CDR7   dout7 VSS 20f   $ pin load
+CDOUT1 dout1 VSS 20f   $ pin load
+CDOUT2 dout2 VSS 20f   $ pin load
+CDOUT3 dout3 VSS 20f   $ pin load
+CDOUT4 dout4 VSS 20f   $ pin load
+CDOUT5 dout5 VSS 20f   $ pin load
+CDOUT6 dout6 VSS 20f   $ pin load
+CDOUT7 dout7 VSS 20f   $ pin load
 XPRL   VDDP pchb VDDP VDD sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=13  $ precharge gates of the thirteen columns not held
 
 * ---------------------------------------------------------------- replica loads
@@ -194,10 +193,48 @@ CWPCH  pch    VSS 3f   $ estimate, 30 um to the two clock gates
 CWREADY ready VSS 15f  $ estimate, 150 um to both decoders and the pin
 CREADY ready  VSS 20f  $ pin load
 
-.tran 20p 155n 0 200p
+* ---------------------------------------------------------------- initial contents
+* The run starts from these values with the supply up (uic), as the
+* macro's reference does. VDDP starts discharged and the header gate high,
+* as a wake finds them. Every other cell holds 0.
+.ic v(vddp)=0 v(xhdr.header_gate)={vdd}
+.ic v(xc0.x5_q)=0       v(xc0.x5_qb)={vdd}
+.ic v(xc1.x10_q)={vdd}  v(xc1.x10_qb)=0
+.ic v(xc0.x0_q)=0  v(xc0.x0_qb)={vdd}  v(xc0.x1_q)=0  v(xc0.x1_qb)={vdd}
+.ic v(xc0.x2_q)=0  v(xc0.x2_qb)={vdd}  v(xc0.x3_q)=0  v(xc0.x3_qb)={vdd}
+.ic v(xc0.x4_q)=0  v(xc0.x4_qb)={vdd}  v(xc0.x6_q)=0  v(xc0.x6_qb)={vdd}
+.ic v(xc0.x7_q)=0  v(xc0.x7_qb)={vdd}  v(xc0.x8_q)=0  v(xc0.x8_qb)={vdd}
+.ic v(xc0.x9_q)=0  v(xc0.x9_qb)={vdd}  v(xc0.x10_q)=0 v(xc0.x10_qb)={vdd}
+.ic v(xc0.x11_q)=0 v(xc0.x11_qb)={vdd} v(xc0.x12_q)=0 v(xc0.x12_qb)={vdd}
+.ic v(xc0.x13_q)=0 v(xc0.x13_qb)={vdd} v(xc0.x14_q)=0 v(xc0.x14_qb)={vdd}
+.ic v(xc0.x15_q)=0 v(xc0.x15_qb)={vdd}
+.ic v(xc1.x0_q)=0  v(xc1.x0_qb)={vdd}  v(xc1.x1_q)=0  v(xc1.x1_qb)={vdd}
+.ic v(xc1.x2_q)=0  v(xc1.x2_qb)={vdd}  v(xc1.x3_q)=0  v(xc1.x3_qb)={vdd}
+.ic v(xc1.x4_q)=0  v(xc1.x4_qb)={vdd}  v(xc1.x5_q)=0  v(xc1.x5_qb)={vdd}
+.ic v(xc1.x6_q)=0  v(xc1.x6_qb)={vdd}  v(xc1.x7_q)=0  v(xc1.x7_qb)={vdd}
+.ic v(xc1.x8_q)=0  v(xc1.x8_qb)={vdd}  v(xc1.x9_q)=0  v(xc1.x9_qb)={vdd}
+.ic v(xc1.x11_q)=0 v(xc1.x11_qb)={vdd} v(xc1.x12_q)=0 v(xc1.x12_qb)={vdd}
+.ic v(xc1.x13_q)=0 v(xc1.x13_qb)={vdd} v(xc1.x14_q)=0 v(xc1.x14_qb)={vdd}
+.ic v(xc1.x15_q)=0 v(xc1.x15_qb)={vdd}
+.ic v(xcl.x0_q)={vdd}  v(xcl.x0_qb)=0  v(xcl.x1_q)={vdd}  v(xcl.x1_qb)=0
+.ic v(xcl.x2_q)={vdd}  v(xcl.x2_qb)=0  v(xcl.x3_q)={vdd}  v(xcl.x3_qb)=0
+.ic v(xcl.x4_q)={vdd}  v(xcl.x4_qb)=0  v(xcl.x5_q)={vdd}  v(xcl.x5_qb)=0
+.ic v(xcl.x6_q)={vdd}  v(xcl.x6_qb)=0  v(xcl.x7_q)=0      v(xcl.x7_qb)={vdd}
+.ic v(xcl.x8_q)=0      v(xcl.x8_qb)={vdd}  v(xcl.x9_q)=0  v(xcl.x9_qb)={vdd}
+.ic v(xcl.x10_q)=0     v(xcl.x10_qb)={vdd} v(xcl.x11_q)=0 v(xcl.x11_qb)={vdd}
+.ic v(xcl.x12_q)=0     v(xcl.x12_qb)={vdd} v(xcl.x13_q)=0 v(xcl.x13_qb)={vdd}
+.ic v(xcl.x14_q)=0     v(xcl.x14_qb)={vdd} v(xcl.x15_q)=0 v(xcl.x15_qb)={vdd}
+.ic v(xmrg0.la)=0      v(xmrg0.lb)={vdd}
+.ic v(xmrg1.la)={vdd}  v(xmrg1.lb)=0  v(xmrg2.la)={vdd}  v(xmrg2.lb)=0
+.ic v(xmrg3.la)={vdd}  v(xmrg3.lb)=0  v(xmrg4.la)={vdd}  v(xmrg4.lb)=0
+.ic v(xmrg5.la)={vdd}  v(xmrg5.lb)=0  v(xmrg6.la)={vdd}  v(xmrg6.lb)=0
+.ic v(xmrg7.la)={vdd}  v(xmrg7.lb)=0
+
+.tran 20p 85n 0 200p uic
 
 .control
-save v(vdd) v(clk) v(pclk) v(rsel10) v(rsel21) v(lbl0) v(lbl1) v(dout0) v(vddp)
+save v(vdd) v(clk) v(pclk) v(hdr) v(rsel10) v(rsel21) v(lbl0) v(lbl1) v(lbl_r) v(vddp)
+save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save i(vqseq) i(vqhdr) i(vqhdo) i(vqrdec) i(vqrdrv) i(vqwdec) i(vqwdrv)
 save i(vqc0d) i(vqc0p) i(vqc1d) i(vqc1p) i(vqmd) i(vqmp) i(vqwrd)
 run
@@ -205,23 +242,21 @@ run
 * ---------------------------------------------------------------- read path waveforms
 set wr_singlescale
 set wr_vecnames
-wrdata read_wave.txt v(vdd) v(clk) v(pclk) v(rsel10) v(rsel21) v(lbl0) v(lbl1) v(dout0) v(vddp)
+wrdata read_wave.txt v(vdd) v(clk) v(pclk) v(hdr) v(rsel10) v(rsel21) v(lbl0) v(lbl1) v(lbl_r) v(vddp)
++ v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 
-* ---------------------------------------------------------------- charge and standby current
-* Each charge window spans two cycles, so its charge is halved.
+* ---------------------------------------------------------------- cycle charge
+* Each read and write window spans two cycles, so its charge is halved.
 foreach meter vqseq vqhdr vqhdo vqrdec vqrdrv vqwdec vqwdrv vqc0d vqc0p vqc1d vqc1p vqmd vqmp vqwrd
-  meas tran q_idle  integ i($meter) from=35n to=45n
+  meas tran q_idle  integ i($meter) from=25n to=35n
+  meas tran q_read  integ i($meter) from=35n to=55n
   meas tran q_write integ i($meter) from=65n to=85n
-  meas tran q_read  integ i($meter) from=95n to=115n
   let q_idle_fc  = q_idle * 1e15
-  let q_write_fc = q_write * 1e15 / 2
   let q_read_fc  = q_read * 1e15 / 2
-  meas tran i_awake avg i($meter) from=135n to=155n
-  let i_awake_na = i_awake * 1e9
+  let q_write_fc = q_write * 1e15 / 2
   echo "q_{$meter}_idle_fc = $&q_idle_fc"
-  echo "q_{$meter}_write_fc = $&q_write_fc"
   echo "q_{$meter}_read_fc = $&q_read_fc"
-  echo "i_{$meter}_standby_na = $&i_awake_na"
+  echo "q_{$meter}_write_fc = $&q_write_fc"
 end
 .endc
 

@@ -6,7 +6,7 @@ set root  [file normalize [file join [file dirname [info script]] .. ..]]
 set cases [file join $root tests cases model]
 set work  [file join $root build model_params_test]
 source [file join $root tests tally.tcl]
-source [file join $root tools model_params.tcl]
+source [file join $root tools settle.tcl]
 file mkdir $work
 
 proc near {value expected tolerance} {
@@ -66,68 +66,90 @@ proc pwl_at {points time} {
 }
 
 # ---------------------------------------------------------------- read stages
-# A read of 1 at the edge at 10 ns and a read of 0 at 20 ns. Every
-# crossing of half the supply lies midway between two corners:
-#   clk 10.05, rsel21 10.45, lbl1 10.80, dout0 rises 11.10
-#   clk 20.05, pclk 20.25, dout0 falls 20.70
+# Word 21 is read at the edge at 10 ns and word 10 at 20 ns. Bit 0 reads 1
+# and then 0, bit 5 the complement on its own bitline. Every crossing of
+# half the supply lies midway between two corners:
+#   clk 10.05, pclk 10.30, rsel21 10.45, lbl1 10.80
+#   dout0 rises 11.10, dout5 falls 10.65
+#   clk 20.05, pclk 20.25, rsel10 20.45, lbl_r 20.90
+#   dout0 falls 20.70, dout5 rises 21.30
 set read_wave [pwl_wave {
     v(vdd)    {0 1.8 30 1.8}
     v(clk)    {0 0 10.0 0 10.1 1.8 15.0 1.8 15.1 0 20.0 0 20.1 1.8 25.0 1.8 25.1 0}
     v(pclk)   {0 0 10.25 0 10.35 1.8 15.0 1.8 15.1 0 20.2 0 20.3 1.8 25.0 1.8 25.1 0}
-    v(rsel10) {0 0 30 0}
+    v(rsel10) {0 0 20.4 0 20.5 1.8 25.0 1.8 25.1 0}
+    v(rsel12) {0 0 30 0}
     v(rsel21) {0 0 10.4 0 10.5 1.8 15.0 1.8 15.1 0}
     v(lbl0)   {0 1.8 30 1.8}
     v(lbl1)   {0 1.8 10.7 1.8 10.9 0 15.0 0 15.1 1.8}
+    v(lbl_r)  {0 1.8 20.85 1.8 20.95 0 25.0 0 25.1 1.8}
     v(dout0)  {0 0 11.0 0 11.2 1.8 20.6 1.8 20.8 0}
+    v(dout5)  {0 1.8 10.6 1.8 10.7 0 21.25 0 21.35 1.8}
 }]
 
-if {[catch {model_params::read_stages $read_wave 10e-9 1 rsel21 lbl1} stages]} {
-    report "read of 1 is timed" 0 $stages
-} else {
-    foreach {stage expected} {clk_rsel 0.40 rsel_lbl 0.35 lbl_dout 0.30} {
-        report "read of 1 $stage" [near [dict get $stages $stage] $expected 0.0005] \
-            "[dict get $stages $stage] ns, expected $expected"
-    }
-    report "read of 1 path" [near [model_params::path_ns $stages] 1.05 0.0005] \
-        "[model_params::path_ns $stages] ns, expected 1.05"
+set timed {
+    {dout0 10e-9 1 rsel21 lbl1  {clk_rsel 0.40 rsel_lbl 0.35 lbl_dout 0.30}}
+    {dout5 10e-9 0 rsel21 lbl_r {clk_pclk 0.25 pclk_dout 0.35}}
+    {dout0 20e-9 0 rsel10 lbl0  {clk_pclk 0.20 pclk_dout 0.45}}
+    {dout5 20e-9 1 rsel10 lbl_r {clk_rsel 0.40 rsel_lbl 0.45 lbl_dout 0.40}}
 }
-if {[catch {model_params::read_stages $read_wave 20e-9 0 rsel10 lbl0} stages]} {
-    report "read of 0 is timed" 0 $stages
-} else {
-    foreach {stage expected} {clk_pclk 0.20 pclk_dout 0.45} {
-        report "read of 0 $stage" [near [dict get $stages $stage] $expected 0.0005] \
-            "[dict get $stages $stage] ns, expected $expected"
+set measured {}
+foreach case $timed {
+    lassign $case dout edge value select bitline expected
+    set label [format "read of %d on %s at %.0f ns" $value $dout [expr {$edge * 1e9}]]
+    if {[catch {model_params::read_stages $read_wave $edge $value $select $bitline $dout} stages]} {
+        report "$label is timed" 0 $stages
+        continue
     }
+    dict for {stage delay} $expected {
+        report "$label $stage" [near [dict get $stages $stage] $delay 0.0005] \
+            "[dict get $stages $stage] ns, expected $delay"
+    }
+    lappend measured [list $dout $value $stages]
 }
 
-# A read taken at the wrong value, select or bitline must fail, not time
-# some other edge.
-foreach {label edge value select bitline expected} {
-    "read of 0 where dout0 rises"     10e-9 0 rsel10 lbl0 "dout0 already reads 0"
-    "read of 1 where dout0 falls"     20e-9 1 rsel21 lbl1 "dout0 already reads 1"
-    "read of 1 on the other select"   10e-9 1 rsel10 lbl1 "v(rsel10) never rises"
-    "read of 1 on the other bitline"  10e-9 1 rsel21 lbl0 "v(lbl0) never falls"
-    "read of 2"                       10e-9 2 rsel21 lbl1 "a read returns 0 or 1"
-    "read with no such vector"        10e-9 1 rsel7  lbl1 "no vector v(rsel7)"
+# Bit 0 alone would give 1.05 ns of access and 0.65 ns of hold; bit 5 sets
+# both.
+if {[llength $measured] == 4} {
+    set timing [model_params::access_hold $measured]
+    report "access over all bits" [expr {[near [dict get $timing access] 1.25 0.001]
+        && [dict get $timing access_bit] eq "dout5"}] $timing
+    report "hold over all bits" [expr {[near [dict get $timing hold] 0.60 0.001]
+        && [dict get $timing hold_bit] eq "dout5"}] $timing
+}
+
+# A read taken at the wrong value, select, bitline or bit must fail, not
+# time some other edge.
+foreach {label edge value select bitline dout expected} {
+    "read of 0 where dout0 rises"     10e-9 0 rsel10 lbl0  dout0 "dout0 already reads 0"
+    "read of 1 where dout0 falls"     20e-9 1 rsel21 lbl1  dout0 "dout0 already reads 1"
+    "read of 1 where dout5 falls"     10e-9 1 rsel21 lbl_r dout5 "dout5 already reads 1"
+    "read of 1 on the other select"   10e-9 1 rsel12 lbl1  dout0 "v(rsel12) never rises"
+    "read of 1 on the other bitline"  10e-9 1 rsel21 lbl0  dout0 "v(lbl0) never falls"
+    "read of 2"                       10e-9 2 rsel21 lbl1  dout0 "a read returns 0 or 1"
+    "read with no such select"        10e-9 1 rsel7  lbl1  dout0 "no vector v(rsel7)"
+    "read of a bit not saved"         10e-9 1 rsel21 lbl1  dout2 "no vector v(dout2)"
 } {
     refused "$label fails" {
-        model_params::read_stages $read_wave $edge $value $select $bitline
+        model_params::read_stages $read_wave $edge $value $select $bitline $dout
     } $expected
 }
 
 # ---------------------------------------------------------------- access and hold
-# Two reads of each value, each pair unequal, in both orders. Access is the
-# slowest path and hold the fastest.
+# Two reads of each value on two bits, each pair unequal, in both orders.
+# Access is the slowest path of any bit and hold the fastest.
 set reads {
-    {1 {clk_rsel 0.40 rsel_lbl 0.35 lbl_dout 0.30}}
-    {0 {clk_pclk 0.20 pclk_dout 0.45}}
-    {1 {clk_rsel 0.50 rsel_lbl 0.35 lbl_dout 0.30}}
-    {0 {clk_pclk 0.20 pclk_dout 0.50}}
+    {dout0 1 {clk_rsel 0.40 rsel_lbl 0.35 lbl_dout 0.30}}
+    {dout3 0 {clk_pclk 0.20 pclk_dout 0.45}}
+    {dout3 1 {clk_rsel 0.50 rsel_lbl 0.35 lbl_dout 0.30}}
+    {dout0 0 {clk_pclk 0.20 pclk_dout 0.50}}
 }
 foreach {order list} [list forward $reads reversed [lreverse $reads]] {
     set timing [model_params::access_hold $list]
-    report "access $order" [near [dict get $timing access] 1.15 1e-9] [dict get $timing access]
-    report "hold $order" [near [dict get $timing hold] 0.65 1e-9] [dict get $timing hold]
+    report "access $order" [expr {[near [dict get $timing access] 1.15 1e-9]
+        && [dict get $timing access_bit] eq "dout3"}] $timing
+    report "hold $order" [expr {[near [dict get $timing hold] 0.65 1e-9]
+        && [dict get $timing hold_bit] eq "dout3"}] $timing
     report "slowest read of 1 $order" [near [lindex [dict get $timing read1] 0] 1.15 1e-9] \
         [dict get $timing read1]
     report "slowest read of 0 $order" [near [lindex [dict get $timing read0] 0] 0.70 1e-9] \
@@ -135,17 +157,19 @@ foreach {order list} [list forward $reads reversed [lreverse $reads]] {
 }
 # Where a read of 0 is the slowest, it sets the access.
 set timing [model_params::access_hold {
-    {1 {clk_rsel 0.40 rsel_lbl 0.35 lbl_dout 0.30}}
-    {0 {clk_pclk 1.00 pclk_dout 1.00}}
+    {dout1 1 {clk_rsel 0.40 rsel_lbl 0.35 lbl_dout 0.30}}
+    {dout2 0 {clk_pclk 1.00 pclk_dout 1.00}}
 }]
-report "slow read of 0 sets access" [near [dict get $timing access] 2.0 1e-9] [dict get $timing access]
-report "fast read of 1 sets hold" [near [dict get $timing hold] 1.05 1e-9] [dict get $timing hold]
+report "slow read of 0 sets access" [expr {[near [dict get $timing access] 2.0 1e-9]
+    && [dict get $timing access_bit] eq "dout2"}] $timing
+report "fast read of 1 sets hold" [expr {[near [dict get $timing hold] 1.05 1e-9]
+    && [dict get $timing hold_bit] eq "dout1"}] $timing
 
 refused "no read of 0 fails" {
-    model_params::access_hold {{1 {clk_rsel 0.4 rsel_lbl 0.35 lbl_dout 0.3}}}
+    model_params::access_hold {{dout0 1 {clk_rsel 0.4 rsel_lbl 0.35 lbl_dout 0.3}}}
 } "no read of 0"
 refused "a stage of no time fails" {
-    model_params::access_hold {{1 {clk_rsel 0.4 rsel_lbl 0 lbl_dout 0.3}} {0 {clk_pclk 0.2 pclk_dout 0.45}}}
+    model_params::access_hold {{dout0 1 {clk_rsel 0.4 rsel_lbl 0 lbl_dout 0.3}} {dout0 0 {clk_pclk 0.2 pclk_dout 0.45}}}
 } "stage rsel_lbl takes 0"
 
 # ---------------------------------------------------------------- header settling
@@ -249,6 +273,53 @@ refused "a block with no figure fails" {
 set energy [model_params::energy_pj 1000.0 1.8]
 report "energy of 1000 fC at 1.8 V" [near $energy 1.8 1e-9] $energy
 
+# ---------------------------------------------------------------- settled currents
+# A waveform sampled every step (s) up to end (s). signals: name and an
+# expression of the time t.
+proc sampled_wave {step end signals} {
+    set wave [dict create time {}]
+    dict for {name expression} $signals {
+        dict set wave $name {}
+    }
+    for {set k 0} {$k * $step <= $end * (1 + 1e-9)} {incr k} {
+        set t [expr {$k * $step}]
+        dict lappend wave time $t
+        dict for {name expression} $signals {
+            dict lappend wave $name [expr $expression]
+        }
+    }
+    return $wave
+}
+
+# One header of va less vb, 2.5 nA, and sixteen columns of half va and
+# half vc, 1.5 nA once vc's start has died away: 26.5 nA in all.
+set idle_wave [sampled_wave 50e-9 2e-6 {
+    i(va) {2e-9}
+    i(vb) {-0.5e-9}
+    i(vc) {1e-9 * (1 + exp(-$t / 20e-9))}
+    i(vd) {1e-9 * (2 - $t / 2e-6)}
+}]
+set trace [model_params::block_trace $idle_wave {va 1 vb -1}]
+report "block trace" [expr {[llength $trace] == 41 && [near [lindex $trace 7] 2.5e-9 1e-15]}] $trace
+lassign [model_params::settled_blocks $idle_wave {{header 1 {va 1 vb -1}} {column 16 {vc 0.5 va 0.5}}} \
+    250e-9 0.02] values total
+report "settled header" [near [dict get $values header] 2.5 0.001] $values
+report "settled column" [near [dict get $values column] 1.5 0.001] $values
+report "settled sum" [near $total 26.5 0.01] $total
+
+foreach {label blocks expected} {
+    "a block that draws no current"  {{leak 1 {vb 1}}}  "block leak settles at -0.5 nA, which is not a supply draw"
+    "a block still falling"          {{slow 1 {vd 1}}}  "block slow: slow is still settling"
+    "a block with no meter"          {{gone 1 {vz 1}}}  "no vector i(vz)"
+} {
+    refused "$label fails" {
+        model_params::settled_blocks $idle_wave $blocks 250e-9 0.02
+    } $expected
+}
+refused "a run too short to settle fails" {
+    model_params::settled_blocks $idle_wave {{header 1 {va 1 vb -1}}} 1e-6 0.02
+} "no two whole windows"
+
 # ---------------------------------------------------------------- wire estimates
 set levels "CWRSEL10 rsel10 0 12f\nCWPCH pch 0 3f\n"
 report "matching estimates pass" \
@@ -278,6 +349,19 @@ foreach {label edit message} {
     refused "parameter file with $label parameter fails" {
         model_params::params_text lobrf_tt.params tt 1.8 25 $broken
     } $message
+}
+
+# The file just written reads back, and the committed cases of the model
+# read bench that must fail do so here too.
+set read_back [model_params::read_params $path]
+report "parameter file reads back" [expr {[dict get $read_back corner] eq "tt"
+    && [dict get $read_back i_sleep_na] == 141.13 && [dict get $read_back t_hold_ns] == 0.542}] $read_back
+foreach {case expected} {
+    garbled.params "*t_access_ns is 'fast', not a number"
+    absent.params  "*no such file"
+} {
+    set raised [catch {model_params::read_params [file join $root tests cases model_read $case]} message]
+    report "$case fails to read" [expr {$raised && [string match $expected $message]}] $message
 }
 
 # ---------------------------------------------------------------- driver
