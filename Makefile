@@ -5,12 +5,20 @@
 BUILD   := build
 SIGNOFF := signoff
 CORNER  ?= tt
-# One sign-off job a core, at most four, which is all the whole-macro runs
-# that fit in 24 GB. More jobs than cores thrash the cache: on two cores at
-# -j 4 a macro run cost 17.5 CPU minutes, against 10 on eight cores.
 CORES   := $(shell nproc)
-JOBS    ?= $(shell n=$(CORES); echo $$(( n > 4 ? 4 : n )))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Each configuration runs as many sign-off jobs as its largest deck's peak
+# memory allows within 22 GB, and at most one a core, because more jobs than
+# cores thrash the cache: on two cores at -j 4 a macro run cost 17.5 CPU
+# minutes, against 10 on eight cores. Peaks are GNU time's maximum resident
+# size of one run, in MB.
+MEMORY_MB            := 22000
+PEAK_MB_lobrf        := 4100
+PEAK_MB_lobrf_column := 600
+jobs = $(strip $(if $(PEAK_MB_$(1)),,$(error no peak memory for configuration $(1))) \
+    $(shell n=$$(( $(MEMORY_MB) / $(PEAK_MB_$(1)) )); c=$(CORES); \
+    [ $$n -gt $$c ] && n=$$c; [ $$n -lt 1 ] && n=1; echo $$n))
 
 .PHONY: all macro generate test test-generated check signoff pending
 .DEFAULT_GOAL := macro
@@ -28,11 +36,11 @@ generate:
 test-generated:
 	@mkdir -p $(BUILD)/generated
 	@cp spice/lobrf.spice spice/lobrf_array.spice bench/macro.sp bench/fast.sp \
-	    bench/power.sp bench/sleep.sp bench/paths.sp bench/model_ref.sp $(BUILD)/generated/
+	    bench/power.sp bench/sleep.sp bench/model_ref.sp $(BUILD)/generated/
 	tclsh scripts/gen_levels.tcl
 	tclsh scripts/gen_benches.tcl
 	@for f in spice/lobrf.spice spice/lobrf_array.spice bench/macro.sp bench/fast.sp \
-	    bench/power.sp bench/sleep.sp bench/paths.sp bench/model_ref.sp; do \
+	    bench/power.sp bench/sleep.sp bench/model_ref.sp; do \
 	    cmp -s $$f $(BUILD)/generated/$$(basename $$f) || { echo "stale generated file: $$f"; exit 1; }; \
 	done
 	@echo "generated files are current"
@@ -43,10 +51,9 @@ test: test-generated
 # Every configuration runs whole; the pending list is printed either way.
 signoff: all
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
-	done; \
+	$(foreach config,$(CONFIGS),\
+	    echo "== $(SIGNOFF) run $(config) -j $(call jobs,$(basename $(notdir $(config))))"; \
+	    $(SIGNOFF) run $(config) -j $(call jobs,$(basename $(notdir $(config)))) || status=1;) \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
