@@ -15,11 +15,10 @@ proc fail {message} {
 }
 
 # ---------------------------------------------------------------- settings
-# Decks in bench/model, longest first, and how many run at once. A second
-# deck runs beside the first only where the machine has cores to spare,
-# because signoff already runs a job a core.
+# Decks in bench/model, longest first. They run one at a time, because
+# signoff already runs a job a core and sizes its jobs by one deck's memory.
 set decks    {read idle seq}
-set parallel [expr {[exec nproc] > 2 ? 2 : 1}]
+set parallel 1
 
 set cells {lobrf_seq lobrf_header lobrf_decoder lobrf_seldrv lobrf_column lobrf_merge lobrf_wrdrv}
 

@@ -300,10 +300,10 @@ close $init
 cd $dir
 
 # ---------------------------------------------------------------- search
-# A second deck runs beside the first only where the machine has cores to
-# spare, because signoff already runs a job a core.
+# Both decks stay loaded, and each step runs them one after the other,
+# because signoff already runs a job a core and sizes its jobs by one deck's
+# memory.
 set decks {latches sleep}
-set parallel [expr {[exec nproc] > 2}]
 
 set sessions [dict create]
 foreach deck $decks {
@@ -335,21 +335,12 @@ proc finish_step {deck step trials} {
 }
 
 for {set step 1} {$step <= $steps} {incr step} {
-    set pending {}
     foreach deck $decks {
         if {[catch {step_commands $deck} built]} {
             fail "$deck.sp step $step: $built"
         }
         lassign $built commands trials($deck)
         session_send [dict get $sessions $deck] $commands @@step$step
-        if {$parallel} {
-            lappend pending $deck
-        } else {
-            session_collect [dict get $sessions $deck] @@step$step $deck
-            finish_step $deck $step $trials($deck)
-        }
-    }
-    foreach deck $pending {
         session_collect [dict get $sessions $deck] @@step$step $deck
         finish_step $deck $step $trials($deck)
     }
