@@ -319,3 +319,73 @@ whole-macro runs of about 4 GB each shared two cores. Each cost about
 put the whole run at about 170 minutes on two cores. The Makefile now runs
 one job a core, at most four, and the model block decks run one at a time
 on a machine of two cores. No 2-core run of that form has been made.
+
+1.31 Sleep current was the supply's trapezoidal ringing
+------------------------------------------------------
+
+The sleep bench averaged I(VDD) from 200 to 400 ns with the trapezoidal
+rule, under which the ideal supply's current alternated between about +10
+and -10 uA on every step, so its 186.0 nA at tt (and the 140.1 nA before
+it, note 1.29) was the residue of that alternation and moved with the step
+cap. The bench now sets all 1s and then all 0s by initial conditions,
+integrates with gear at a step cap of 100 ns once asleep, runs 256 us, and
+takes the first doubling window that agrees with the one before within 2%
+(tools/settle.tcl). At tt both patterns settle by the 64 to 128 us window,
+at 13.28 nA (all 1s) and 14.99 nA (all 0s), and at ff by 2 us, at 3,440 and
+4,409 nA (`signoff sim` of the sleep bench at tt and ff). The decay was the
+read-port nodes that float while VDDP is off: over 0.1 to 255 us at tt the
+stack nodes fall from 0.46 to 0.21 V, the keeper inverters' outputs from
+0.70 to 0.33 V, the NAND outputs from 0.63 to 0.50 V (all 1s) or 0.37 V
+(all 0s), pchb from 0.25 to 0.016 V and the write bitlines from 0.12 to
+0.02 V, while VDDP stays at microvolts and the storage nodes and the
+sequencer's outputs do not move. Note 1.29's open question has the same
+answer: the cells' power-up data and these floating nodes, averaged over a
+ringing current.
+
+Starting the whole macro from initial conditions with a steady supply left
+its operating point unsolved after 8 minutes of gmin stepping, and a ramped
+supply would lose the stored data, so the decks with known contents
+(sleep, power and the model's reference) start with uic.
+
+The power bench's current rang too, between -113 and +120 uA on every step
+in the quiet part of each cycle. Gear moves its average by 0.8% (0.6324
+against 0.6375 mW at tt), and the bench now integrates with gear.
+
+1.32 Flow setup slack was a latch's time borrowing
+--------------------------------------------------
+
+flow_setup_slack read 0.0000 ns on every run, because OpenSTA reports a
+path into a latch that borrows time with zero slack. The worst setup path
+at the slow corner ends at the iso_hold latch, which borrows 2.287 ns of
+the 4.545 ns it may. The report reader now takes a borrowing path's margin
+as its largest borrow less the borrow it takes (2.258 ns there), and every
+other path's slack as before, so the figure is 0.2664 ns at the slow
+corner, from sleep to ready (tclsh flow/lobrf_seq_flow.tcl on commit
+c4ef79e's sequencer).
+
+1.33 Noise margin moved with the select ramp
+--------------------------------------------
+
+The noise bench ramped all selects at 5 mV/ns and gave 0.47634 VDD at ff,
+while the DC sweep of note 1.23 gave 0.4725 VDD. Halving the rate gave
+0.47601, 0.47554 and 0.47525 VDD at 2.5, 1.25 and 0.625 mV/ns (`signoff
+sim` of the noise bench at ff with each rate, 11, 18, 30 and 51 s of wall
+time). The first two rates agree within 1 mV, so the bench now ramps at
+2.5 mV/ns. Each halving still lowers the margin by 0.6 to 0.9 mV, so the
+ramp's figure sits a few millivolts above the DC figure. The margin is
+more than twice the 0.20 VDD limit either way.
+
+1.34 Write margin measured the select pulse
+-------------------------------------------
+
+The write margin is the select pulse left after the cell has flipped, so
+it read 5.00 to 5.06 ns at every corner and over mismatch, and a cell near
+failing its write would show the same figure until the write failed. The
+write bench now replaces the stand-in gate load of word 0's other seven
+cells with seven real cells, whose bitlines are held at fixed levels, and
+prints the write trip voltage, the highest level of the low write bitline
+at which each still flips within the select pulse. Nominal runs gave 0.35,
+0.30, 0.40, 0.45 and 0.30 VDD at tt, ss, ff, sf and fs, and the worst of
+20 samples was 0.35 VDD at sf and 0.25 VDD at fs (`signoff sim` of the write
+bench). The cell needed its own entry in the configuration's library,
+because the extracted column carries no bitcell subcircuit.

@@ -8,8 +8,11 @@ lobrf design review record
 The plan was reviewed by reading before any circuit was drawn, and again in a
 second round. The table below keeps each failing case, its severity, the fix
 taken and the test or run of this project that covers it. Rows 1 to 13 come
-from the first round, rows 14 to 18 from the second, and rows 19 to 27 from
-the review of the first cut. A run named here is a
+from the first round, rows 14 to 18 from the second, rows 19 to 27 from
+the review of the first cut, and rows 28 to 44 from the review of the
+signed-off macro and the plan for the modes (read port B and the second
+segment). The modes are not built yet, so rows 30 and 32 to 36 name no run
+of them. A run named here is a
 bench of signoff/lobrf.toml or a make target.
 
 .. list-table::
@@ -244,5 +247,132 @@ bench of signoff/lobrf.toml or a make target.
      - pchb and the write-latch enable fall two gate delays later, after a
        replica whose wire load is a whole drawn select line.
      - own rows race_precharge_off, race_precharge_on, race_write_hold,
-       race_output_latch and race_next_decode at ff and fs, at least 100 ps;
-       make crossed runs the paths bench fast and cold.
+       race_output_latch and race_next_decode at ff and fs, at least 100 ps,
+       read from the macro bench; make crossed runs the macro bench fast and
+       cold.
+   * - 28
+     - The sleep bench's 186.0 nA at tt was the residue of the supply
+       current's trapezoidal ringing (+10.1 and -10.6 uA on every 0.5 ns
+       step), and the cells held whatever state power-up left.
+     - serious
+     - The sleep bench sets all 1s and then all 0s by initial conditions,
+       integrates with gear and runs until two successive doubling windows
+       agree within 2%, and prints the worse pattern's settled current.
+       Design note 1.31 names the nodes whose settling the decay was.
+     - sleep_current and sleep_current_hot on the new bench; make
+       test-settle (known decay, a curve still falling, ringing, a source's
+       sign, missing and garbled files).
+   * - 29
+     - The flow's setup slack was 0 on every run, because OpenSTA reports a
+       latch that borrows time with zero slack.
+     - moderate
+     - setup_slack_ns is the least of the slack of every path that borrows
+       nothing and, for each latch, its largest borrow less the borrow it
+       takes.
+     - flow_setup_slack; make test-flow reads a borrowing path at each
+       corner, in both orders, and fails on a borrow without its
+       information, an actual borrow unlike the path's and a garbled one.
+   * - 30
+     - A global bitline's precharge would fight its pulldown after every
+       read of a 1.
+     - serious
+     - Both pulldowns reach ground through one foot gated by pclk, which
+       falls ahead of pchb by the replica path.
+     - None yet: the second segment (lobrf_64) is not built.
+   * - 31
+     - CI took 50 minutes and 147 CPU minutes on 8 cores and 81 minutes on
+       two, with no room for the modes.
+     - serious
+     - The model's block simulations simulate only their stage, the model's
+       reference keeps its wake and about six edges, the paths bench's
+       margins moved into the macro bench at ff and fs, and each
+       configuration runs as many jobs as its largest deck's memory allows.
+     - The README's cost table by bench and its two-core run.
+   * - 32
+     - lobrf_64's three macro corners would not fit in memory at -j 4.
+     - serious
+     - The Makefile derives each configuration's jobs from its largest
+       deck's peak memory within 22 GB, at most one a core, and a command
+       bench runs its decks one at a time.
+     - None yet for lobrf_64, which is not built. The peaks of lobrf and its
+       column are in the Makefile and the README.
+   * - 33
+     - A wider header would slow the wake.
+     - moderate
+     - The header keeps its width and driver in every instance, and the decap
+       grows with the edge charge.
+     - None yet: no instance with another VDDP load is built.
+   * - 34
+     - The modes' read and sleep budgets exceeded the limits on paper.
+     - moderate
+     - The gbl stage gets 0.35 ns inside the 3.05 ns read budget, and every
+       sleep budget is bounded by 200 nA and by lobrf's settled figure.
+     - None yet: the modes are not built.
+   * - 35
+     - Port B's races, sf and the largest instance ran in no bench.
+     - moderate
+     - Each mode's macro bench prints its new races at ff, and make modes
+       runs sf and fs of each mode.
+     - None yet: the modes are not built.
+   * - 36
+     - The VDDP drop was budgeted at ss, its best corner.
+     - moderate
+     - The drop is budgeted at ff, and the decap grows with each instance.
+     - None yet for the modes. lobrf's macro bench prints vddp_drop_mv at
+       every corner.
+   * - 37
+     - Setup and hold were never measured.
+     - moderate
+     - The setup bench searches each input class (raddr, waddr, din, we and
+       sleep) at ss and ff for the least setup and hold that leave its latch
+       and the gate after it correct.
+     - own rows setup_* (at most 1.5 ns) and hold_* (at most 0.5 ns) at ss
+       and ff; make test-setup.
+   * - 38
+     - The README lost its block diagram and results.
+     - minor
+     - The README opens with the IP, its block diagram and its main results
+       with the run that made them.
+     - Reading.
+   * - 39
+     - The transistor wake was timed at a release phase 3.3 ns better than
+       the worst.
+     - moderate
+     - The macro bench's timed wake releases sleep just past a falling edge
+       with the clock running, and t_wake_ns is the worse of its wakes.
+     - wake_time at every corner.
+   * - 40
+     - The write margin measured the select pulse, not the write.
+     - minor
+     - The write bench also prints the write trip voltage, from the seven
+       other cells of word 0 with their bitlines held at fixed levels.
+     - own row write_trip_mismatch, at least 0.2 VDD over 20 samples at sf
+       and fs; make test-write.
+   * - 41
+     - The model's hold and access came from bit 0 and three reads, and its
+       reference missed the first read after the wake.
+     - moderate
+     - The read block simulation times all eight bits, the model takes the
+       least hold and the greatest access, and the reference times its first
+       read after the wake with every bit toggling.
+     - model_access; own row model_hold at every corner.
+   * - 42
+     - The model's block sleep currents had the sleep bench's ringing, and
+       some came out negative.
+     - moderate
+     - The block simulations settle their sleep currents as the sleep bench
+       does, and no block current may be negative.
+     - make test-model-params, which holds the block sum to the settled
+       sleep bench at tt and ff.
+   * - 43
+     - The noise margin was taken on a 5 mV/ns ramp.
+     - minor
+     - The rate was halved until two rates agreed within 1 mV (2.5 mV/ns),
+       and the bench records the four rates tried.
+     - noise_margin and noise_margin_mismatch.
+   * - 44
+     - Two of the power bench's four averaged writes stored what the word
+       already held.
+     - minor
+     - Every averaged write flips all eight cells of its word.
+     - active_power.

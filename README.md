@@ -9,6 +9,24 @@ local bitline: a deselected read stack sits at minus VDD of gate-source
 underdrive, so the bitline holds with low-threshold pulldowns and a small
 keeper.
 
+The diagram below shows the blocks and the nets between them.
+
+```
+ raddr --> latches --> NAND-NOR decoder --> footed-domino drivers --> rsel[31:0] --+
+ waddr, we --> latches --> NAND-NOR decoder --> domino drivers ----> wsel[31:0] --+|
+                                     pchb, write-latch enable (replicas) -------+ ||
+ din --> latches --> write drivers, local inversion --> wbl, wblb ----------+   | ||
+                                                                            v   v vv
+                  16 x 16 13T cells: storage on VDD, read ports on VDDP
+                  16 local bitlines, each with precharge and keeper
+                                        | lbl[15:0]
+                  NAND2 merge x 8 (VDDP) --> output latch and driver (VDD) --> dout[7:0]
+ sleep, clk --> sequencer (kit cells, VDD) --> hdr, dis, iso, pch, ready
+                header: VDD to VDDP hvt pfet, discharge, select clamps, decap
+```
+
+@RESULTS@
+
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the design,
 its pins, timing and currents, and gives every sign-off figure at each corner
 with the run that made it, the crossed corners and mismatch, the column
