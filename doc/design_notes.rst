@@ -389,3 +389,17 @@ at which each still flips within the select pulse. Nominal runs gave 0.35,
 20 samples was 0.35 VDD at sf and 0.25 VDD at fs (`signoff sim` of the write
 bench). The cell needed its own entry in the configuration's library,
 because the extracted column carries no bitcell subcircuit.
+
+1.35 Model hold later than the transistors' by the time step
+-------------------------------------------------------------
+
+With every bit timed, the model's output hold still came out later than the
+reference run's earliest dout change at four corners, by 5.7, 0.1, 10.0
+and 4.0 ps at tt, ff, sf and fs (`signoff sim` of the model bench at each
+corner on commit 210b37f), while ss kept 3 ps. The read block simulation
+and the reference cross the dout edge in steps of about 60 ps at the
+default truncation tolerance, and the block's latch and driver stages came
+out about 5 ps slower each. With trtol=1 in bench/model/read.sp the margin
+is 7.3, 16.0, 6.9, 3.0 and 5.0 ps at tt, ss, ff, sf and fs, and the access
+error 2.1, 2.5, 2.0, 4.3 and 3.6% (`signoff sim` of the model bench with
+that deck). The read deck takes about 1.7 times as long.

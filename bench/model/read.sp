@@ -230,6 +230,10 @@ CREADY ready  VSS 20f  $ pin load
 .ic v(xmrg5.la)={vdd}  v(xmrg5.lb)=0  v(xmrg6.la)={vdd}  v(xmrg6.lb)=0
 .ic v(xmrg7.la)={vdd}  v(xmrg7.lb)=0
 
+* The output hold is a few picoseconds from the whole macro's, so the
+* truncation error is held to trtol=1. At the default of 7 the hold came
+* out up to 10 ps later than the reference's earliest dout change.
+.options trtol=1
 .tran 20p 85n 0 200p uic
 
 .control
