@@ -8,6 +8,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools settle.tcl]
+source [file join $root tools command_bench.tcl]
 
 proc fail {message} {
     puts stderr "model_blocks: $message"
@@ -68,28 +69,17 @@ set sleep_from   250e-9
 set standby_from 2e-6
 
 # ---------------------------------------------------------------- environment
-foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; the script runs as a signoff command bench"
-    }
+if {[catch {
+    command_bench::environment {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_DIR
+        SIGNOFF_HEADER SIGNOFF_NETLIST} {SIGNOFF_VDD SIGNOFF_TEMP}
+    command_bench::netlist $env(SIGNOFF_NETLIST) $cells
+} message]} {
+    fail $message
 }
 set corner $env(SIGNOFF_CORNER)
 set vdd    $env(SIGNOFF_VDD)
 set temp   $env(SIGNOFF_TEMP)
 set dir    [file normalize $env(SIGNOFF_DIR)]
-foreach name {SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![string is double -strict $env($name)]} {
-        fail "$name is '$env($name)', not a number"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name names $env($name), which cannot be read"
-    }
-}
-if {![file isdirectory $dir]} {
-    fail "SIGNOFF_DIR $dir is not a folder"
-}
 if {[llength $argv] > 1} {
     fail "usage: tclsh scripts/model_blocks.tcl \[PARAMFILE\]"
 }
@@ -101,27 +91,10 @@ if {[llength $argv] == 1} {
 
 # ---------------------------------------------------------------- inputs
 proc slurp {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
+    if {[catch {command_bench::slurp $path} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
-}
-
-# The bench's cell key decides what the netlist holds, and the sequencer
-# comes through an .include of its own.
-set netlist [slurp $env(SIGNOFF_NETLIST)]
-foreach {line include} [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?} $netlist] {
-    if {![file readable $include]} {
-        fail "the netlist includes $include, which cannot be read"
-    }
-    append netlist \n [slurp $include]
-}
-foreach cell $cells {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
-        fail "subcircuit $cell is not in $env(SIGNOFF_NETLIST); list it in the bench's cell key"
-    }
 }
 
 set levels [slurp [file join $root spice lobrf_array.spice]]

@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools setup_search.tcl]
+source [file join $root tools command_bench.tcl]
 
 proc fail {message} {
     puts stderr "setup_search: $message"
@@ -81,48 +82,25 @@ set sleep_trials {
 set cells {lobrf_decoder lobrf_seldrv lobrf_wrdrv lobrf_seq}
 
 # ---------------------------------------------------------------- environment
-foreach name {SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set; the script runs as a signoff command bench"
-    }
+if {[catch {
+    command_bench::environment {SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} SIGNOFF_VDD
+    command_bench::netlist $env(SIGNOFF_NETLIST) $cells
+} message]} {
+    fail $message
 }
 set vdd $env(SIGNOFF_VDD)
 set dir [file normalize $env(SIGNOFF_DIR)]
-if {![string is double -strict $vdd]} {
-    fail "SIGNOFF_VDD is '$vdd', not a number"
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name names $env($name), which cannot be read"
-    }
-}
-if {![file isdirectory $dir]} {
-    fail "SIGNOFF_DIR $dir is not a folder"
-}
 if {[llength $argv]} {
     fail "usage: tclsh scripts/setup_search.tcl"
 }
 
 proc slurp {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
+    if {[catch {command_bench::slurp $path} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 
-# The bench's cell key decides what the netlist holds, and the sequencer
-# comes through an .include of its own.
-set netlist [slurp $env(SIGNOFF_NETLIST)]
-foreach {line include} [regexp -all -inline -line {^\.include\s+"?([^"\s]+)"?} $netlist] {
-    append netlist \n [slurp $include]
-}
-foreach cell $cells {
-    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s" $netlist]} {
-        fail "subcircuit $cell is not in $env(SIGNOFF_NETLIST); list it in the bench's cell key"
-    }
-}
 set levels [slurp [file join $root spice lobrf.spice]]
 foreach deck {latches sleep} {
     set stale [model_params::estimate_errors [slurp [file join $root bench setup $deck.sp]] $levels]
