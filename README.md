@@ -25,7 +25,24 @@ The diagram below shows the blocks and the nets between them.
                 header: VDD to VDDP hvt pfet, discharge, select clamps, decap
 ```
 
-@RESULTS@
+The table below gives the main results, each the worst over the corners
+that its row names, from the `.ci/run` of commit 260845b (section 2) with
+the extracted column, except where a run is named beside the figure.
+
+| Figure | Worst | Corner | Limit |
+|---|---|---|---|
+| Read access | 1.737 ns | ss | at most 3.5 ns |
+| Wake to first read, worst release phase | 26.45 ns | ss | at most 30 ns |
+| Sleep current, settled | 14.99 nA | tt | at most 200 nA |
+| Sleep current, settled | 4,409 nA | ff | at most 5,000 nA (stretch) |
+| Active power, a read and a write every cycle | 0.632 mW | tt | at most 2 mW |
+| Noise margin, worst of 10 mismatch samples | 0.468 VDD | ff | at least 0.20 VDD |
+| Bitline droop after 1 us | 0.039 mV | ff | at most 20 mV |
+| Input setup, worst class (din) | 0.572 ns | ss | at most 1.5 ns |
+| Input hold, worst class (waddr) | 0.233 ns | ss | at most 0.5 ns |
+| Write trip voltage, worst of 20 mismatch samples | 0.25 VDD | fs | at least 0.2 VDD |
+| Race margins, worst (precharge on) | 125.1 ps | ff | at least 100 ps |
+| Model read access against the transistors | 4.3% | sf | at most 10% |
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), describes the design,
 its pins, timing and currents, and gives every sign-off figure at each corner
@@ -58,60 +75,63 @@ part not yet built.
 
 ## 2 Simulation cost
 
-A whole-macro deck with the extracted column holds about 5,500 transistors.
-The macro bench at ss took 9.5 minutes of wall time and 4.0 GB of peak memory
-on one core (`signoff sim` at ss, the first run with the extracted column,
-timed by GNU time). At most four such runs fit in 24 GB, so `make check`
-runs `signoff run` with one job a core, at most four. The decks cap the
-transient step at 200 ps and the configuration runs ngspice with
-`klu bypass=1`. These options were compared with plain ones on the first
-cut's macro bench at tt and ss, where every figure moved by less than 0.8%
-and a run took 11.6 minutes against 44 to 47.
+A whole-macro deck with the extracted column holds about 5,500 transistors
+and peaks at 4.05 GB (GNU time's maximum resident size of a `signoff sim`
+run). The decks cap the transient step at 200 ps and the configuration
+runs ngspice with `klu bypass=1`, which moved no figure of the first cut's
+macro bench by more than 0.8% and cut a run from 44 minutes to 11.6. The
+Makefile gives each configuration as many sign-off jobs as its largest
+deck's peak memory allows within 22 GB, at most one a core: 5 for
+signoff/lobrf.toml and 8 for signoff/lobrf_column.toml on this 8-core
+machine, and 2 for both on two cores. The command benches (model,
+model_check and setup) run their decks one at a time.
 
-The decoder bench capped its step at the 20 ps print step and took
-4.1 minutes at fs; with a 200 ps cap it takes 1.3 minutes, and its select
-delays move by less than 1% (design note 1.14).
+The `.ci/run` of commit 260845b, on a fresh clone with an empty HOME on this
+8-core machine, built everything and passed the unit tests in under a
+minute, and its `signoff run` of signoff/lobrf.toml passed all 41 items of
+the specification check in 2,846 s (47 minutes). Its faults were still
+running 57 minutes after the start, when this section was written, so the
+run's whole wall time and CPU minutes are not recorded here. The table
+below gives each bench's runs, the summed wall time of its runs (one core
+each, five at once), its peak memory and the budget of the plan. The
+model's fault reruns model_check at every corner, and the write fault the
+write rows.
 
-The last `.ci/run`, on a fresh clone with an empty HOME, took 50 min 17 s of
-wall time and 147 CPU minutes (144.1 user, 3.3 system) on this 8-core
-machine, of which `signoff run` took 1,924 s for the rows of
-signoff/lobrf.toml and 1,075 s for its faults, and about 10 s for
-signoff/lobrf_column.toml. It ended SIGNOFF PASS on both configurations,
-and its 31 figures equal those of the sign-off run of the datasheet. The
-table below gives the CPU minutes by part, as the summed wall time of each
-part's runs under -j 4, beside the plan's budget. The model benches run two
-decks at once on this machine, so their CPU time is somewhat higher than
-their summed wall time.
+| Bench | Runs | Minutes | Peak (GB) | Budget (minutes) |
+|---|---|---|---|---|
+| macro | 5 | 68.1 | 4.05 | 55 |
+| model | 5 | 45.3 | 4.05 | 15 |
+| model_check | 5 | 25.8 | 1.97 | 5 |
+| sleep | 2 | 21.6 | 4.05 | 10 with fast and power |
+| fast | 1 | 6.7 | 4.0 |  |
+| power | 1 | 4.4 | 4.0 |  |
+| setup | 2 | 13.2 | 1.10 | 5 with flow, logic, build and tests |
+| write | 45 | 16.5 | 0.69 |  |
+| decoder | 3 | 8.7 | 0.91 | 5 |
+| noise | 11 | 3.8 | 0.36 | 9 with droop and write |
+| droop | 1 | 0.2 | 0.36 |  |
+| flow | 1 | 3.3 |  |  |
+| logic | 1 | 0.0 |  |  |
+The plan's budget for lobrf was 110 CPU minutes, and the benches of this
+run alone took 218, so the cut of the plan's section 13 is not reached. The macro runs
+cost about 13.6 minutes each with five at once, against 10 with four, and
+the model benches about 9 minutes a corner, because the read block deck
+now runs every bit at trtol=1 (design note 1.35) and its block simulations
+take about 5 minutes a corner against the budget's one. The sleep bench
+runs 256 us of gear integration for each pattern at a 100 ns step cap,
+about 11 minutes a corner. The setup bench takes 6 minutes a corner.
 
-| Part | Runs | Minutes | Budget |
-|---|---|---|---|
-| macro, fast, power, sleep, paths | 5 + 1 + 1 + 2 + 2 whole-macro runs | 60.3 | 95 |
-| decoder | 3 corners | 4.6 | 10 |
-| noise, droop, write with mismatch | 11 + 1 + 45 short runs | 7.8 | 15 |
-| column: DRC, LVS, extraction, droop | one | 0.2 | 5 |
-| model and model_check benches | 5 + 5 corners, with a macro read of 7 edges in each model run | 53.5 | 25 |
-| faults | write row and model_read_access at five corners, logic bench | 32.7 | 12 |
-| logic, flow, build and unit tests | one each | 1.4 for the flow, about 1 for the rest | 8 |
-| total, from the shell's time | | 147 | 170 |
-
-The model benches and the model fault are over their budgets because the
-header block simulation holds the whole VDDP load for 450 ns and the read
-block simulation holds the whole periphery for 15 cycles, and the fault
-repeats model_check at every corner. The total stays within the plan's 170.
-
-The sign-off run of the datasheet (commit a43785b) took 85 min 10 s and
-334 CPU minutes, because other simulations shared the machine with it, and
-every run slowed down: the macro bench took 18 to 22 minutes a corner there
-against 9.3 to 11.3 in the last run.
-
-An earlier `.ci/run` pinned to two cores of this machine (taskset) ran
-`signoff run` at -j 4 and was stopped after 38 minutes, before its end. Its
-first four macro runs, four at once on two cores, cost about 17.5 CPU
-minutes each, against 10 on eight cores, because more jobs than cores thrash
-the cache. The Makefile now runs one sign-off job a core, at most four, and
-the model benches run one deck at a time on a machine of two cores. A
-2-core run of that form was not made, so the figure for two cores is an
-estimate: of the last run's 147 CPU minutes, about 17 are the model fault's
-five corners, which run one after the other, so two cores need about
-(147 - 17) / 2 + 17 = 82 minutes, within CI's 120. The 30-minute aim of the
-specification is missed on eight cores and would be on two.
+A `.ci/run` of commit 6f187ac pinned to two cores (`taskset -c 0,1`, -j 2)
+was stopped after 47 minutes, before its end, to free the machine for the
+run above: by then it had finished the unit tests and five macro runs
+(75.8 minutes, 15.2 each, two at once), the sleep bench at tt (9.5
+minutes) and part of the model bench. At the CPU of the 8-core run and the
+slowdown of its macro runs on two cores, a whole two-core run would take
+about 120 minutes, over the 100 minutes that the modes need and at CI's
+limit. What would bring it back, in order of the time it saves: the
+sleep bench at a 1 us step cap once asleep (3.4 minutes at tt in a
+`signoff sim` beside other runs, against 10.8 here, and 14.90 against
+14.99 nA), the model's read block deck cut to the read
+path alone with its charge windows in a second, shorter deck, the model
+fault aimed at a row of fewer corners, and the setup bench's we searches
+merged into fewer cycles.
