@@ -296,13 +296,30 @@ end
 
 # Every written cell must hold full rails on its storage nodes at the end,
 # so a storage supply that does not reach the cells cannot pass on charge
-# alone. The column is simulated as its extraction (x0.q becomes x0_q).
-proc storage_checks {cells} {
+# alone, and the bit that the schedule's last write to its word stored.
+# Word w, bit b lies in cell w/2 of column 2b + w%2, simulated as the
+# column's extraction (x0.q becomes x0_q).
+proc storage_checks {edges probes} {
+    set contents [dict create]
+    foreach e $edges {
+        if {[dict get $e ready] && [dict get $e we]} {
+            dict set contents [dict get $e waddr] [dict get $e din]
+        }
+    }
     set nodes {}
-    foreach cell $cells { lappend nodes ${cell}_q ${cell}_qb }
+    set bits {}
+    foreach probe $probes {
+        lassign $probe word b
+        if {![dict exists $contents $word]} { error "word $word is probed but never written" }
+        set cell [storage_cell $word $b]
+        lappend nodes ${cell}_q ${cell}_qb
+        lappend bits [bit [dict get $contents $word] $b]
+    }
     set out "\n* ---------------------------------------------------------------- storage levels\n"
-    append out "* Nodes come in pairs, q then qb of one cell.\n"
-    append out "let split_min = 2 * vh\nlet pair_start = 1\n"
+    append out "* Nodes come in pairs, q then qb of one cell, and stored_exp holds each\n"
+    append out "* cell's bit.\n"
+    append out "compose stored_exp values [join $bits { }]\n"
+    append out "let split_min = 2 * vh\nlet pair_start = 1\nlet pair = 0\n"
     append out "foreach node [join $nodes { }]\n"
     append out {  let level = v(xdut.xarr.$node)
   let final = level[length(level) - 1]
@@ -311,6 +328,8 @@ proc storage_checks {cells} {
     let pair_start = 0
   else
     let split_min = min(split_min, abs(held - final))
+    let errors = errors + ((held gt final) ne stored_exp[pair])
+    let pair = pair + 1
     let pair_start = 1
   end
 end
@@ -319,6 +338,10 @@ let storage_split_vdd = split_min / (2 * vh)
 echo "storage_split_vdd = $&storage_split_vdd"
 }
     return $out
+}
+
+proc storage_cell {word b} {
+    return "xc${b}_[expr {$word % 2}].x[expr {$word / 2}]"
 }
 
 # ---------------------------------------------------------------- initial contents
@@ -408,14 +431,18 @@ proc all_selects {} {
 }
 
 # ---------------------------------------------------------------- macro
-# Power-up asleep with clk low, wake, four writes and reads, a sleep entered
+# Power-up asleep with clk low, wake, two writes and a read, a sleep entered
 # and left while the clock is stopped high, a wake whose first cycle must do
-# nothing, a second round of writes and reads, a sleep risen 1.5 ns before an
-# edge whose operation must be dropped, the clock stopped low for 200 ns, and
-# a wake released just past a falling edge with the clock running, the
-# latest release relative to the first read.
+# nothing, the race edge between two reads, a sleep risen 1.5 ns before an
+# edge whose operation must be dropped, the clock stopped low, and a wake
+# released just past a falling edge with the clock running, the latest
+# release relative to the first read. Every read after the first toggles
+# every bit, each read after a wake shows a write that must have landed or
+# one that must have been dropped, and the storage checks show the last
+# write to every word.
+set asleep_low 60   ;# ns, clock stopped low in the second sleep
 proc macro_schedule {} {
-    global pattern inverse
+    global pattern inverse asleep_low
     set p $pattern
     set n $inverse
     set e {}
@@ -425,8 +452,8 @@ proc macro_schedule {} {
     set t [expr {$t + 10}]
     lappend e [op rise $t fall [expr {$t+5}] raddr 21 quiet 1]
     set t [expr {$t + 10}]
-    # first round: w0 = P, w31 = ~P, w10 = P, w21 = ~P
-    foreach {we wa din ra} [list 1 0 $p 21  1 31 $n 0  1 10 $p 31  1 21 $n 10  0 0 0 21] {
+    # first round: w10 = P, w0 = ~P, and w10 read back
+    foreach {we wa din ra} [list 1 10 $p 21  1 0 $n 10] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
@@ -442,19 +469,23 @@ proc macro_schedule {} {
     # awake edge: its operation is dropped, and this stray write must not land
     lappend e [op rise $t fall [expr {$t+5}] we 1 waddr 10 din $n raddr 10 quiet 1]
     set t [expr {$t + 10}]
-    # second round: reads alternate P and ~P; writes flip every word. The
-    # races are taken at the edge that reads ~P from w0 and writes w10.
-    foreach {we wa din ra} [list 1 31 $p 0  1 0 $n 21  1 21 $p 10  1 10 $n 0  0 0 0 31  0 0 0 10] {
+    # second round: the retained ~P of w0, the P of w10 that the stray write
+    # left, and the race edge, which reads ~P from w0 and writes w10 after
+    # a cycle that writes w21 and reads w10. The first read after each wake
+    # comes with a write, which loads VDDP as the slowest read sees it.
+    set first1 [llength $e]
+    foreach {we wa din ra} [list 1 31 $p 0  1 21 $p 10  1 10 $n 0] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
-    set races [dict get [lindex $e end-2] rise]
-    lset e 8 [dict merge [lindex $e 8] [dict create wake $wake1]]
+    lset e $first1 [dict merge [lindex $e $first1] [dict create wake $wake1]]
+    set races [dict get [lindex $e end] rise]
     # sleep rises 1.5 ns before this edge, so its write of w21 and its read
-    # of w31 are dropped whole; the clock then stops low for 200 ns
+    # of w31 are dropped whole, while w31 is the address that the race edge's
+    # read latches take when they reopen; the clock then stops low
     set sleep2 [expr {$t - 1.5}]
     lappend e [op rise $t fall [expr {$t+5}] we 1 waddr 21 din $n raddr 31 quiet 1]
-    set t [expr {$t + 205}]
+    set t [expr {$t + 5 + $asleep_low}]
     # the clock resumes while asleep, and sleep falls just past a falling
     # edge, so sleep_q clears only at the next one
     set wake2 [expr {$t + 5.3}]
@@ -462,13 +493,15 @@ proc macro_schedule {} {
         lappend e [op rise $t fall [expr {$t+5}] raddr 21 quiet 1]
         set t [expr {$t + 10}]
     }
-    # w21 still holds P, because the write at the sleep edge was dropped
-    foreach {we wa din ra} [list 1 31 $n 21  0 0 0 31] {
+    # w21 still holds P, because the write at the sleep edge was dropped,
+    # and w10 the ~P of the race edge
+    foreach {we wa din ra} [list 1 31 $n 21  0 0 0 10] {
         lappend e [op rise $t fall [expr {$t+5}] ready 1 we $we waddr $wa din $din raddr $ra]
         set t [expr {$t + 10}]
     }
     lset e end-1 [dict merge [lindex $e end-1] [dict create wake $wake2]]
-    lappend e [op rise $t fall [expr {$t+5}] raddr 31]
+    # the last edge only bounds the last read's sample; the run stops at it
+    lappend e [op rise $t fall [expr {$t+5}] raddr 21]
     set sleep [list {0 1} [list [expr {20 + 1}] 0] [list $sleep1 1] [list $wake1 0] [list $sleep2 1] [list $wake2 0]]
     return [list $e $sleep [list $wake1 $wake2] $races]
 }
@@ -519,17 +552,18 @@ echo "m_decode_ps = $&m_decode_ps"
 }
 
 lassign [macro_schedule] edges sleep releases races
-set stop [expr {[dict get [lindex $edges end] rise] + 2}]
+set stop [format %.3f [dict get [lindex $edges end] rise]]
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
-set written {xc0_0.x0 xc7_0.x0 xc0_1.x15 xc7_1.x15 xc0_0.x5 xc7_1.x10}
+set probes {{0 0} {0 7} {10 0} {10 7} {21 0} {21 7} {31 0} {31 7}}
+set written [lmap probe $probes {storage_cell {*}$probe}]
 append text [save_list [concat [all_selects] [lmap c $written {string cat v(xdut.xarr. $c _q)}] \
     [lmap c $written {string cat v(xdut.xarr. $c _qb)}] \
     {v(xdut.pchb) v(xdut.xarr.xc0_0.x0_n) v(xdut.wle) v(xdut.pclk) v(xdut.rdec31) v(xdut.xmrg0.en) v(xdut.xmrg0.nd)}]]
 append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges $sleep]
 append text [empty_checks $releases]
-append text [storage_checks $written]
+append text [storage_checks $edges $probes]
 append text [race_checks $races]
 append text [report {t_access_ns t_hold_ns t_wake_ns t_ready_ns vddp_drop_mv i_inrush_ma}]
 append text ".endc\n"
@@ -558,9 +592,11 @@ set p $pattern
 set n $inverse
 
 # ---------------------------------------------------------------- fast
+# Three writes, each read back in the next cycle, the last two reads
+# toggling every bit. The last edge only bounds the last read's sample.
 set period [expr {1000.0 / 150}]
-lassign [short_schedule $period [list 1 0 $p 21  1 31 $n 0  1 10 $p 31  1 21 $n 10  0 0 0 21  0 0 0 0  0 0 0 31]] edges sleep
-set stop [expr {[dict get [lindex $edges end] rise] + 2}]
+lassign [short_schedule $period [list 1 0 $p 21  1 31 $n 0  1 10 $p 31  0 0 0 10]] edges sleep
+set stop [format %.3f [dict get [lindex $edges end] rise]]
 set text [stimulus $edges $sleep window 2]
 append text "\n.tran 20p ${stop}n 0 200p\n\n.control\n"
 append text [save_list [all_selects]]
@@ -568,7 +604,7 @@ append text "run\nlet vh = v(vdd)\[length(v(vdd)) - 1\] / 2\n\n"
 append text [checks $edges $sleep]
 append text [report {t_access_ns t_hold_ns}]
 append text ".endc\n"
-write_deck fast "lobrf fast bench: the macro pattern at 150 MHz" $text
+write_deck fast "lobrf fast bench: writes and reads at 150 MHz" $text
 
 # ---------------------------------------------------------------- power
 # A read and a write every cycle, with alternating data and addresses.
@@ -580,7 +616,7 @@ set from [dict get [lindex $edges 2] rise]
 set to   [dict get [lindex $edges end] rise]
 set text [stimulus $edges $sleep plain 0]
 append text [contents_ic $contents $p]
-append text [string map [list @STOP@ [expr {$to + 1}]] {
+append text [string map [list @STOP@ $to] {
 * Gear integration: with the trapezoidal rule the supply current swings by
 * about +/-115 uA on every step in the quiet part of each cycle, and the
 * average reads 0.8% high.
@@ -605,19 +641,34 @@ write_deck power "lobrf power bench: a read and a write every cycle" $text
 # reset. One edge, then the clock stays low. tools/settle.tcl reads the two
 # current files and prints the settled current of each pattern. 256 us keeps
 # a doubling window in hand, because at tt the 0s first agree within 1.9%,
-# in the window from 64 to 128 us.
-set sleep_end 256
+# in the window from 64 to 128 us. Once asleep nothing switches, so the
+# step cap is 1 us; the edge and the discharge still take the short steps
+# that their breakpoints and truncation error call for.
+set sleep_end  256
+set sleep_cap  1u
+set sleep_grid 4    ;# us, end of a 100 ns grid of breakpoints
 set ones [dict create]
 for {set w 0} {$w < 32} {incr w} { dict set ones $w 0xFF }
 set edges [list [op rise 20.0 fall 25.0]]
 set text [stimulus $edges {{0 1}} plain 0]
 append text [contents_ic $ones 0xFF "{stored * vdd}" "{(1 - stored) * vdd}"]
 append text ".param stored=1\n"
-append text [string map [list @END@ $sleep_end] {
+append text "\n* The first settling windows (1 to 2 us and 2 to 4 us) need several samples\n"
+append text "* each, which the 1 us cap alone would not give. This source only adds\n"
+append text "* breakpoints every 100 ns up to [set sleep_grid] us.\n"
+set grid {}
+for {set k 1} {$k <= 10 * $sleep_grid} {incr k} { lappend grid [format %gu [expr {$k / 10.0}]] 0 }
+append text "Vgrid grid 0 pwl(0 0"
+foreach {time level} $grid {
+    if {[string length [lindex [split $text \n] end]] > 68} { append text "\n+" }
+    append text " $time $level"
+}
+append text ")\nRgrid grid 0 1k\n"
+append text [string map [list @END@ $sleep_end @CAP@ $sleep_cap] {
 * With the trapezoidal rule the current of an ideal supply rings on every
 * step, and an average of it keeps a residue that moves with the step cap.
 .option method=gear
-.tran 1n @END@u 0 100n uic
+.tran 1n @END@u 0 @CAP@ uic
 
 .control
 }]
