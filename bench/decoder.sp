@@ -30,8 +30,11 @@ CW pchb VSS 19f  $ estimate, drawn segments of 16 columns at 0.69 fF and 70 um o
 Vvdd   vdd    0 {vdd}
 Rvddp  vdd    vddp 1
 
-* clk rises through vdd/2 at 10 ns and every 10 ns after
-Vclk   clks   0 PULSE(0 {vdd} 9.95n 100p 100p 4.9n 10n)
+* Every input comes through 1 kOhm with 100 ps edges. In lobrf clk comes
+* from its pin, ready from the sequencer's output buffer, and pch from the
+* sequencer through the header's two inverters.
+* clk rises through vdd/2 at 2 ns and every 10 ns after
+Vclk   clks   0 PULSE(0 {vdd} 1.95n 100p 100p 4.9n 10n)
 Rclk   clks   clk   1k
 Vpch   pchs   0 0
 Rpch   pchs   pch   1k
@@ -177,27 +180,27 @@ set opplot = $curplot
 setplot const
 let vs     = {$opplot}.v(vdd)
 let period = 10n
-let first  = 10n
+let first  = 2n
 let setup  = 1.5n
 let hold   = 0.5n
 let edge   = 100p
-let ncycle = 35
+let ncycle = 34
 
 * ---------------------------------------------------------------- cycle plan
-* Read k and write 31-k, then a cycle with ready low, one with we low and
-* one normal cycle to show that both banks recover.
+* Read k and write 31-k, with a cycle of ready low and one of we low before
+* the last two, which show that both banks recover.
 let raddr = vector(ncycle)
+let raddr[32] = 30
+let raddr[33] = 31
 let waddr = 31 - raddr
 let ready = unitvec(ncycle)
 let we    = unitvec(ncycle)
-let raddr[32] = 5
-let waddr[32] = 10
-let ready[32] = 0
-let raddr[33] = 21
-let waddr[33] = 26
-let we[33]    = 0
-let raddr[34] = 10
-let waddr[34] = 21
+let raddr[30] = 5
+let waddr[30] = 10
+let ready[30] = 0
+let raddr[31] = 21
+let waddr[31] = 26
+let we[31]    = 0
 let rwant = ready
 let wwant = ready*we
 
@@ -255,8 +258,12 @@ foreach name vready vwe vra0 vra1 vra2 vra3 vra4 vwa0 vwa1 vwa2 vwa3 vwa4
   let source = source + 1
 end
 
+* The checks only compare select levels with 0.9 and 0.2 VDDP, so the step
+* control runs at trtol=28 in place of ngspice's 7, with steps of up to
+* 1 ns between edges.
 let stop = first + ncycle*period
-tran 20p $&stop 0 200p
+option trtol=28
+tran 20p $&stop 0 1n
 
 * ---------------------------------------------------------------- select levels
 let vp     = v(vddp)[0]

@@ -9,6 +9,8 @@ VCLK  VDDC  0 {vdd}
 VVSS  VSS   0 0
 
 * ---------------------------------------------------------------- sequence
+* Every control comes through 1 kOhm with 100 ps edges. In lobrf hdr, dis,
+* iso and pch come from the sequencer's output buffers, and clk from its pin.
 * Asleep until 5 ns, discharge off, header on at 6 ns, clamps released at
 * 26 ns, clock edges from 30 to 80 ns, sleep at 91 ns, discharge at 101 ns.
 VHDR  hdr_s  0 pwl(0 0      6n 0       6.1n {vdd}  91n {vdd}  91.1n 0)

@@ -178,10 +178,7 @@ end
 * ---------------------------------------------------------------- waveforms
 * din holds each value from setup before its edge to hold after it, and the
 * complement outside that window, as at the macro's pins.
-op
-set opplot = $curplot
-setplot const
-let vs = {$opplot}.v(vdd)
+let vs = @vdd[dc]
 let clock = vector(8*count + 2)
 let input = vector(8*count + 2)
 let clock[1] = 0
@@ -248,7 +245,12 @@ save v(xc1.x0.q) v(xc1.x1.q) v(xc1.x2.q) v(xc1.x3.q) v(xc1.x4.q) v(xc1.x5.q) v(x
 save v(xc1.x8.q) v(xc1.x9.q) v(xc1.x10.q) v(xc1.x11.q) v(xc1.x12.q) v(xc1.x13.q) v(xc1.x14.q) v(xc1.x15.q)
 save v(xt1.q) v(xt1.qb) v(xt2.q) v(xt2.qb) v(xt3.q) v(xt3.qb) v(xt4.q) v(xt4.qb)
 save v(xt5.q) v(xt5.qb) v(xt6.q) v(xt6.qb) v(xt7.q) v(xt7.qb)
-tran 10p $&stop 0 50p
+* The margin reads where the select crosses 0.2 VDD between two time
+* points, so the step control runs at trtol=2 in place of ngspice's 7,
+* which keeps those points about 30 ps apart, and the 500 ps cap only
+* bounds the stretches between edges.
+option trtol=2
+tran 10p $&stop 0 500p
 
 * ============================================================================
 * Checks

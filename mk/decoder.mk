@@ -2,7 +2,7 @@
 # decoder.mk  decoder and select driver bench runs
 # ============================================================================
 
-DECODER_CORNERS := tt ss ff
+DECODER_CORNERS := ss ff fs
 
 .PHONY: decoder-bench decoder-corners
 

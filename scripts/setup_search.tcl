@@ -13,26 +13,27 @@ proc fail {message} {
 }
 
 # ---------------------------------------------------------------- settings
-# Times and offsets in ns. A step of the search is one transient of each
-# deck, holding one trial of every search.
-set bracket  {-2.0 3.0}
-set steps    8
-set margin   3.0
+# Times and offsets in ns. Each kind bisects its own bracket, and the search
+# runs as many steps as the kind that needs most to get below its
+# resolution, 1% of its limit. A step is one transient of each deck,
+# holding one trial of every search. Each bracket leaves at least 0.2 ns
+# around every figure measured at ss and ff, and a search that leaves its
+# bracket gives no answer and fails the bench.
+set brackets   {setup {-1.5 2.3} hold {-0.75 0.5}}
+set resolution {setup 0.015 hold 0.005}
 set delay    1.5
 set edge     0.1
 set period   10.0
 set max_step 100p
 
-# Clock of each deck: steps before the trials, first trial edge and trial
-# cycles. Both decks power up asleep with clk low. latches.sp then wakes
-# on a short clock, as sleep falls at 0.5 ns: sleep_q clears at 3 ns,
-# ready rises after 5 ns and the clamps release after 7 ns. sleep.sp starts
+# Clock of each deck: first trial edge and trial cycles. latches.sp is
+# awake from its operating point, so its first edge only leaves room for the
+# earliest setup change. sleep.sp powers up asleep with clk low and starts
 # its trials asleep.
 set clocks {
-    latches {{{1 1} {3 0} {5 1} {7 0}} 12.0 4}
-    sleep   {{} 1.0 5}
+    latches {3.0 4}
+    sleep   {1.0 6}
 }
-set wake {0.5 0}
 
 # Input latches of latches.sp: class, pin, stored node and the gate after
 # it. Every stored node holds the complement of its pin.
@@ -65,18 +66,22 @@ set kinds {{setup rise} {setup fall} {hold rise} {hold fall}}
 # direction's setup and hold are taken against its own edge, with ready
 # and hdr as the gates after sleep_q.
 #
-# The four trials share the one sequencer of sleep.sp, in this order
-# because each leaves it as the next one needs it, pass or fail. The hold
-# of a falling sleep needs no state, because sleep_q takes sleep at that
-# falling edge either way. Every check comes before the sleep delay can set
-# sleep_q from a change that the window missed, and every rising edge
-# checked comes more than the sleep delay after sleep was last high.
+# The four trials share the one sequencer of sleep.sp, and each must find
+# it in the state it needs whether the trial before passed or failed. A
+# rising sleep that missed its window is set only at the next falling edge,
+# so the falling trial after it waits a whole cycle more, where a sleep that
+# falls before the edge still finds sleep_q set. A falling sleep that missed
+# its edge clears sleep_q a cycle late, so the rising trial after it may
+# come at the very edge where the macro wakes. Its checks read the same
+# either way, because sleep_q decides them and ready rises within 1 ns of
+# that edge. Every check comes before the sleep delay can set sleep_q from
+# a change that the window missed.
 # Fields: kind, direction, cycle, clock edge and checks.
 set sleep_trials {
     {setup fall 0 fall {xseq.sleep_q 0 hdr 1}}
     {setup rise 2 rise {xseq.sleep_q 1 ready 0}}
-    {hold  fall 2 fall {xseq.sleep_q 1 hdr 0}}
-    {hold  rise 4 rise {xseq.sleep_q 0 ready 1}}
+    {hold  fall 3 fall {xseq.sleep_q 1 hdr 0}}
+    {hold  rise 5 rise {xseq.sleep_q 0 ready 1}}
 }
 
 set cells {lobrf_decoder lobrf_seldrv lobrf_wrdrv lobrf_seq}
@@ -84,7 +89,7 @@ set cells {lobrf_decoder lobrf_seldrv lobrf_wrdrv lobrf_seq}
 # ---------------------------------------------------------------- environment
 if {[catch {
     command_bench::environment {SIGNOFF_VDD SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} SIGNOFF_VDD
-    command_bench::netlist $env(SIGNOFF_NETLIST) $cells
+    set netlist [command_bench::netlist $env(SIGNOFF_NETLIST) $cells]
 } message]} {
     fail $message
 }
@@ -109,13 +114,39 @@ foreach deck {latches sleep} {
     }
 }
 
+# latches.sp holds the sequencer's cells on clk, ready and pch in place of
+# the sequencer, and they must still be the cells on those nets in the
+# netlist.
+if {[catch {
+    set sequencer [setup_search::instances $netlist lobrf_seq]
+    set used [lsort -unique [lmap instance $sequencer {lindex $instance 0}]]
+    set stand_in [setup_search::instances [slurp [file join $root bench setup latches.sp]] ""]
+    foreach net {clk ready pch} {
+        set wanted [setup_search::loads $sequencer $net {}]
+        set placed [setup_search::loads $stand_in $net $used]
+        if {[llength $wanted] == 0 || $placed ne $wanted} {
+            error "bench/setup/latches.sp has [join $placed {, }] on $net, and the sequencer [join $wanted {, }]"
+        }
+    }
+} message]} {
+    fail "sequencer stand-in: $message"
+}
+
+dict for {type bracket} $brackets {
+    if {[catch {setup_search::steps_for {*}$bracket [dict get $resolution $type]} count]} {
+        fail "$type bracket: $count"
+    }
+    lappend counts $count
+}
+set steps [tcl::mathfunc::max {*}$counts]
+
 # ---------------------------------------------------------------- searches
 # Each search has its deck, pin, trial and checks. A channel's kinds turn
 # by one cycle from the channel before, so four cycles give every channel
 # of every class all four kinds.
 proc edge_time {deck cycle direction} {
     global clocks period
-    set time [expr {[lindex [dict get $clocks $deck] 1] + $cycle * $period}]
+    set time [expr {[lindex [dict get $clocks $deck] 0] + $cycle * $period}]
     return [expr {$direction eq "rise" ? $time : $time + $period / 2.0}]
 }
 
@@ -125,7 +156,7 @@ foreach {class pin stored gate} $channels {
     dict incr index $class
     set channel [dict get $index $class]
     for {set turn 0} {$turn < [llength $kinds]} {incr turn} {
-        set cycle [expr {($turn + $channel) % [lindex [dict get $clocks latches] 2]}]
+        set cycle [expr {($turn + $channel) % [lindex [dict get $clocks latches] 1]}]
         lassign [lindex $kinds $turn] type direction
         set trial [dict create edge [edge_time latches $cycle rise] edge_direction rise \
             kind $type direction $direction offset 0]
@@ -133,7 +164,7 @@ foreach {class pin stored gate} $channels {
         dict set searches [list $class $pin $type $direction] [dict create \
             deck latches pin $pin trial $trial \
             checks [list $stored [expr {!$level}] $gate $level] \
-            state [setup_search::start {*}$bracket]]
+            state [setup_search::start {*}[dict get $brackets $type]]]
     }
 }
 foreach row $sleep_trials {
@@ -142,7 +173,7 @@ foreach row $sleep_trials {
         kind $type direction $direction offset 0]
     dict set searches [list sleep sleep $type $direction] [dict create \
         deck sleep pin sleep trial $trial checks $checks \
-        state [setup_search::start {*}$bracket]]
+        state [setup_search::start {*}[dict get $brackets $type]]]
 }
 
 # ---------------------------------------------------------------- stimulus
@@ -167,7 +198,7 @@ proc source_points {initial steps} {
 # Vectors of one deck: the supply, the pins and every checked node.
 proc deck_probes {deck} {
     global searches
-    set probes {v(vdd) v(clk) v(sleep)}
+    set probes {v(vdd) v(clk)}
     dict for {key search} $searches {
         if {[dict get $search deck] ne $deck} continue
         lappend probes v([dict get $search pin])
@@ -181,8 +212,9 @@ proc deck_probes {deck} {
 # The commands of one step: every source's waveform, the transient and the
 # waveform file. Returns the commands and the trials by key.
 proc step_commands {deck} {
-    global clocks period wake margin delay max_step
-    lassign [dict get $clocks $deck] clock first cycles
+    global clocks period delay max_step
+    lassign [dict get $clocks $deck] first cycles
+    set clock {}
     for {set cycle 0} {$cycle < $cycles} {incr cycle} {
         lappend clock [list [edge_time $deck $cycle rise] 1] [list [edge_time $deck $cycle fall] 0]
     }
@@ -200,9 +232,8 @@ proc step_commands {deck} {
     if {$deck eq "sleep"} {
         dict set sources sleep [source_points 1 [setup_search::sequence_steps 1 [dict get $pins sleep]]]
     } else {
-        dict set sources sleep [source_points 1 [list $wake]]
         dict for {pin list} $pins {
-            lassign [setup_search::window_steps $list $margin $period] initial steps
+            lassign [setup_search::window_steps $list $period] initial steps
             dict set sources $pin [source_points $initial $steps]
         }
     }

@@ -46,6 +46,22 @@ proc setup_search::answer {search} {
     return [dict get $search answer]
 }
 
+# Steps that bring a bracket below a resolution: the least count of halvings
+# that leaves it strictly narrower.
+proc setup_search::steps_for {low high resolution} {
+    start $low $high
+    if {![string is double -strict $resolution] || $resolution <= 0} {
+        error "resolution '$resolution' is not a positive number"
+    }
+    set steps 0
+    set width [expr {double($high - $low)}]
+    while {$width >= $resolution} {
+        set width [expr {$width / 2.0}]
+        incr steps
+    }
+    return $steps
+}
+
 # Largest value under each name of a name and value list.
 proc setup_search::worst {pairs} {
     set worst [dict create]
@@ -94,31 +110,36 @@ proc setup_search::check_time {trial delay} {
 # Window steps give one trial a cycle on each pin. The pin holds the
 # captured level from the setup before the edge to the hold after it and
 # the complement outside, as at the macro's pins. The side that is not
-# searched gets margin. Half a period after each edge, while every latch is
-# still closed, the pin turns to the level that the next trial starts from.
-proc setup_search::window_steps {trials margin period} {
+# searched runs to half a period from the edge, the clock's other edge, and
+# there the pin turns to the level that the next trial starts from.
+proc setup_search::window_steps {trials period} {
     if {[llength $trials] == 0} {
         error "no trials"
     }
-    set initial [expr {![captured [lindex $trials 0]]}]
+    set initial [starting_level [lindex $trials 0]]
     set steps {}
     foreach trial $trials next [lrange $trials 1 end] {
-        set edge [dict get $trial edge]
         set level [captured $trial]
         if {[dict get $trial kind] eq "setup"} {
-            set open [change_time $trial]
-            set close [expr {$edge + $margin}]
+            lappend steps [list [change_time $trial] $level]
         } else {
-            set open [expr {$edge - $margin}]
-            set close [change_time $trial]
+            lappend steps [list [change_time $trial] [expr {!$level}]]
         }
-        lappend steps [list $open $level] [list $close [expr {!$level}]]
-        if {$next ne ""} {
-            lappend steps [list [expr {$edge + $period / 2.0}] [expr {![captured $next]}]]
+        set turn [expr {[dict get $trial edge] + $period / 2.0}]
+        if {$next eq ""} {
+            lappend steps [list $turn [expr {!$level}]]
+        } else {
+            lappend steps [list $turn [starting_level $next]]
         }
     }
     in_order $steps
     return [list $initial $steps]
+}
+
+# The level a window trial holds before its own change.
+proc setup_search::starting_level {trial} {
+    set level [captured $trial]
+    return [expr {[dict get $trial kind] eq "setup" ? !$level : $level}]
 }
 
 # Sequence steps give each trial only its own change, so every trial must
@@ -167,6 +188,69 @@ proc setup_search::pwl {initial steps edge vdd} {
         set level $next
     }
     return $points
+}
+
+# ---------------------------------------------------------------- netlists
+# Instances of one subcircuit, or of the top level for an empty name, as
+# {cell nodes} pairs. Continuation lines are joined and parameters dropped.
+proc setup_search::instances {text subckt} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside ""
+    set found [expr {$subckt eq ""}]
+    set instances {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} [lindex [split $line \$] 0]]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq ".subckt"} {
+            set inside [lindex $fields 1]
+            if {$inside eq $subckt} {
+                set found 1
+            }
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside ""
+            continue
+        }
+        if {$inside ne $subckt || ![string match x* $first]} continue
+        set nodes [lmap field [lrange $fields 1 end] {
+            if {[string match *=* $field]} continue
+            set field
+        }]
+        if {[llength $nodes] < 2} {
+            error "instance [lindex $fields 0] names no cell"
+        }
+        lappend instances [list [lindex $nodes end] [lrange $nodes 0 end-1]]
+    }
+    if {!$found} {
+        error "no subcircuit $subckt"
+    }
+    return $instances
+}
+
+# Every port that a net drives, as sorted {cell position} pairs, counting
+# only the given cells, or every cell for an empty list.
+proc setup_search::loads {instances net cells} {
+    set loads {}
+    foreach instance $instances {
+        lassign $instance cell nodes
+        if {[llength $cells] && $cell ni $cells} continue
+        set position 0
+        foreach node $nodes {
+            if {$node eq $net} {
+                lappend loads [list $cell $position]
+            }
+            incr position
+        }
+    }
+    return [lsort $loads]
 }
 
 # ---------------------------------------------------------------- checks

@@ -2,13 +2,10 @@ lobrf setup bench: address, enable and data input latches
 * ============================================================================
 * latches.sp  input latches with their clock path and loads
 * ============================================================================
-* The sequencer, both decoders, the write select-driver bank and the eight
-* write drivers sit as in lobrf, without the array, the read select drivers,
-* the merges and the header. scripts/setup_search.tcl writes every pin's
+* Both decoders, the write select-driver bank and the eight write drivers
+* sit as in lobrf, without the array, the read select drivers, the merges,
+* the header and the sequencer. scripts/setup_search.tcl writes every pin's
 * waveform and runs one transient for each step of the search.
-*
-* pch comes straight from the sequencer, because the header's two inverters
-* only delay a level that holds still while the macro is awake.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -21,7 +18,6 @@ RDDP    VDD       VDDP 1     $ periphery rail with the header's on-resistance or
 VSS     VSS       0 0
 
 VCLK    clk_src     0 pwl(0 0)
-VSLEEP  sleep_src   0 pwl(0 0)
 VRADDR0 raddr0_src  0 pwl(0 0)
 VRADDR1 raddr1_src  0 pwl(0 0)
 VRADDR2 raddr2_src  0 pwl(0 0)
@@ -43,7 +39,6 @@ VDIN6   din6_src    0 pwl(0 0)
 VDIN7   din7_src    0 pwl(0 0)
 
 RCLK    clk_src     clk    1k
-RSLEEP  sleep_src   sleep  1k
 RRADDR0 raddr0_src  raddr0 1k
 RRADDR1 raddr1_src  raddr1 1k
 RRADDR2 raddr2_src  raddr2 1k
@@ -67,13 +62,24 @@ RDIN7   din7_src    din7   1k
 * ============================================================================
 * Sequencer
 * ============================================================================
-XSEQ clk sleep hdr dis iso_q pch ready VDD VSS lobrf_seq
-CHDR    hdr    VSS 95f  $ estimate, header driver gates and 20 um of wire
-CDIS    dis    VSS 45f  $ estimate, discharge gate and 20 um of wire
-CISQ    iso_q  VSS 7f   $ estimate, hvt buffer gate and 20 um of wire
+* The sequencer is left out, because ready and pch hold still while the
+* macro is awake, so the trials need no wake. Its own output buffers drive
+* both from held inputs, pch straight from its buffer because the header's
+* two inverters only delay a level that holds still. Its four cells on clk
+* stay as its clock load, tied as when awake, and scripts/setup_search.tcl
+* checks every cell on clk, ready and pch against the sequencer netlist.
+VREADYIN  ready_next 0 {vdd}
+VPCHIN    clamp_next 0 0
+XREADYBUF ready_next VSS VSS VDD VDD ready sky130_fd_sc_hd__buf_4  $ the sequencer's ready buffer
+XPCHBUF   clamp_next VSS VSS VDD VDD pch   sky130_fd_sc_hd__buf_2  $ its pch buffer
 CPCQ    pch    VSS 7f   $ estimate, hvt buffer gate and 20 um of wire
 CWREADY ready  VSS 15f  $ estimate, 150 um to both decoders and the pin
 CREADY  ready  VSS 20f  $ pin load
+
+XCLKINV   clk     VSS VSS VDD VDD clk_b      sky130_fd_sc_hd__clkinv_1  $ its clock inverter, unloaded
+XCLKLATCH VDD clk VDD VSS VSS VDD VDD clamp_q sky130_fd_sc_hd__dlrtn_1  $ its clamp latch, awake and out of reset
+XCLKFLOP  clk VDD VDD VSS VSS VDD VDD awake   sky130_fd_sc_hd__dfrtp_1  $ its wake flop, out of reset
+XCLKOR    VSS clk VSS VSS VDD VDD set_open    sky130_fd_sc_hd__or2b_1   $ its set window gate, sleep_late low
 
 * ============================================================================
 * Read port
