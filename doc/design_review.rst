@@ -9,10 +9,11 @@ The plan was reviewed by reading before any circuit was drawn, and again in a
 second round. The table below keeps each failing case, its severity, the fix
 taken and the test or run of this project that covers it. Rows 1 to 13 come
 from the first round, rows 14 to 18 from the second, rows 19 to 27 from
-the review of the first cut, and rows 28 to 44 from the review of the
+the review of the first cut, rows 28 to 44 from the review of the
 signed-off macro and the plan for the modes (read port B and the second
-segment). The modes are not built yet, so rows 30 and 32 to 36 name no run
-of them. A run named here is a
+segment), and rows 45 to 53 from the review of the measured figures and
+the cost of CI. The modes are not built yet, so rows 30, 32 to 36 and 53
+name no run of them. A run named here is a
 bench of signoff/lobrf.toml or a make target.
 
 .. list-table::
@@ -376,3 +377,58 @@ bench of signoff/lobrf.toml or a make target.
      - minor
      - Every averaged write flips all eight cells of its word.
      - active_power.
+   * - 45
+     - CI could not end on a machine of two cores: 241 CPU minutes, and 118
+       minutes 59 seconds pinned to two cores against CI's 120.
+     - serious
+     - Each bench was cut to the budget of the plan's simulation cost, with
+       no check, corner, sample, row or fault dropped (design notes section
+       2).
+     - the `.ci/run` pinned to two cores recorded in README section 2.
+   * - 46
+     - model_check repeated the model bench at every corner for one fault.
+     - moderate
+     - The model's own rows read the model bench at every corner, and
+       model_check runs at ss alone with the row that the model fault moves.
+     - the fault seldrv_pullup_long, caught by model_check at ss.
+   * - 47
+     - The model's block simulations took five times their budget.
+     - moderate
+     - Each block deck simulates its stage for the cycles its figures need.
+     - the model bench's rows, and its cost in README section 2.
+   * - 48
+     - A pending row named a bench rule as an open item.
+     - minor
+     - The row is removed, and the decoder and header benches say which
+       block drives the pins that they feed through 1 kOhm.
+     - reading signoff/pending.
+   * - 49
+     - The macro budget bought fewer edges than the checks need.
+     - serious
+     - The macro bench runs 14 edges, and its budget is 10.5 CPU minutes a
+       run on two cores.
+     - README section 2's cost table from the two-core run.
+   * - 50
+     - The model budget left no room for its reference.
+     - serious
+     - The model budget is 28 CPU minutes with the 5-edge reference.
+     - README section 2's cost table.
+   * - 51
+     - The two-core total passed 75 minutes.
+     - serious
+     - The target is 80 minutes on two cores for 136 CPU minutes.
+     - the `.ci/run` pinned to two cores in README section 2.
+   * - 52
+     - The accuracy comparison ran at corners where the cut rows are not
+       judged.
+     - serious
+     - Every cut is compared before and after at every corner that the
+       changed bench's rows name, the race rows at ff and fs and the hot
+       sleep row at ff among them.
+     - design notes section 2.
+   * - 53
+     - lobrf_2r's budget was short.
+     - moderate
+     - lobrf_2r's budget is 55 CPU minutes, and the total with it 191.
+     - none yet, because lobrf_2r is not built; its two-core `.ci/run` will
+       cover it.

@@ -17,7 +17,7 @@ lobrf model bench: settled supply currents asleep and in standby
 * the supply up (uic), wakes with two clock edges and stops the clock low
 * with the clamps released. The nodes that the wake leaves floating in the
 * decoders and drivers then take about 100 us to settle at ss, so it lasts
-* 256 us at a 1 us step.
+* until every block has settled, up to 256 us at a 1 us step.
 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
@@ -153,7 +153,9 @@ CREADY ready  VSS 20f  $ pin load
 .ic v(xc1.x12_q)={stored * vdd} v(xc1.x12_qb)={(1 - stored) * vdd} v(xc1.x13_q)={stored * vdd} v(xc1.x13_qb)={(1 - stored) * vdd}
 .ic v(xc1.x14_q)={stored * vdd} v(xc1.x14_qb)={(1 - stored) * vdd} v(xc1.x15_q)={stored * vdd} v(xc1.x15_qb)={(1 - stored) * vdd}
 
-.option method=gear abstol=1e-14
+* The operating points need gmin stepping, so the direct Newton attempt,
+* which fails after its whole iteration limit, is skipped.
+.option method=gear abstol=1e-14 noopiter
 .tran 1n 8u 0 100n
 
 .control
@@ -161,6 +163,18 @@ save v(vdd) i(vqseq) i(vqhdr) i(vqhdo) i(vqrdec) i(vqrdrv) i(vqwdec) i(vqwdrv)
 save i(vqc0d) i(vqc0p) i(vqc1d) i(vqc1p) i(vqmd) i(vqmp) i(vqwrd)
 set wr_singlescale
 set wr_vecnames
+
+* The standby run pauses every 20 time points and ends once the last two
+* doubling windows of every block agree at a bound passed. The windows'
+* means come from the integral at their bounds, as tools/settle.tcl takes
+* them. The tolerance is a hair inside settle.tcl's 2%, so that settle.tcl,
+* which judges the written waveform, finds every block settled where the
+* run ended. A pause at a given time (stop when) is avoided, because its
+* breakpoint restarts the integration and puts microampere spikes into the
+* meters.
+let tolerance = 0.019
+let pause_points = 20
+compose bounds values 2e-6 4e-6 8e-6 16e-6 32e-6 64e-6 128e-6 256e-6
 
 * ---------------------------------------------------------------- asleep
 let k = 0
@@ -184,7 +198,55 @@ compose wake_clock values 0 0 4n 0 4.1n $supply 5n $supply 5.1n 0 6n 0 6.1n $sup
 reset
 alter @vslp[pwl] = wake_sleep
 alter @vclk[pwl] = wake_clock
+stop after $&pause_points
 tran 1n 256u 0 1u uic
+let c = 2
+let going = 1
+while going
+  let now = time[length(time) - 1]
+  while going * (c lt length(bounds))
+    if bounds[c] gt now
+      break
+    end
+    let lo = bounds[c - 2]
+    let mid = bounds[c - 1]
+    let hi = bounds[c]
+    let b_seq = i(vqseq)
+    let b_header = i(vqhdr) - i(vqhdo)
+    let b_rdecoder = i(vqrdec)
+    let b_rseldrv = i(vqrdrv)
+    let b_wdecoder = i(vqwdec)
+    let b_wseldrv = i(vqwdrv)
+    let b_column = 0.5 * (i(vqc0d) + i(vqc0p) + i(vqc1d) + i(vqc1p))
+    let b_merge = i(vqmd) + i(vqmp)
+    let b_wrdrv = i(vqwrd)
+    let going = 0
+    foreach block seq header rdecoder rseldrv wdecoder wseldrv column merge wrdrv
+      let charge = integ(b_{$block})
+      meas tran q_lo find charge at=$&lo
+      meas tran q_mid find charge at=$&mid
+      if hi lt now
+        meas tran q_hi find charge at=$&hi
+      else
+        let q_hi = charge[length(charge) - 1]
+      end
+      let early = (q_mid - q_lo) / (mid - lo)
+      let late = (q_hi - q_mid) / (hi - mid)
+      if abs(late - early) gt tolerance * abs(late)
+        let going = 1
+      end
+    end
+    let c = c + 1
+  end
+  if going * (c lt length(bounds))
+    delete all
+    let next = length(time) + pause_points
+    stop after $&next
+    resume
+  else
+    let going = 0
+  end
+end
 wrdata standby.txt i(vqseq) i(vqhdr) i(vqhdo) i(vqrdec) i(vqrdrv) i(vqwdec) i(vqwdrv)
 + i(vqc0d) i(vqc0p) i(vqc1d) i(vqc1p) i(vqmd) i(vqmp) i(vqwrd)
 .endc

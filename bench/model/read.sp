@@ -231,8 +231,11 @@ CREADY ready  VSS 20f  $ pin load
 .ic v(xmrg7.la)={vdd}  v(xmrg7.lb)=0
 
 * The output hold is a few picoseconds from the whole macro's, so the
-* truncation error is held to trtol=1. At the default of 7 the hold came
-* out up to 10 ps later than the reference's earliest dout change.
+* truncation error is held to trtol=1 up to 2.5 ns after the last timed
+* edge. At the default of 7 the hold came out up to 10 ps later than the
+* reference's earliest dout change, and a wake at the default moved the
+* first read by up to 2.7 ps. The write cycles after the timed reads keep
+* the default, which saves about a tenth of the run.
 .options trtol=1
 .tran 20p 85n 0 200p uic
 
@@ -241,7 +244,10 @@ save v(vdd) v(clk) v(pclk) v(hdr) v(rsel10) v(rsel21) v(lbl0) v(lbl1) v(lbl_r) v
 save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 save i(vqseq) i(vqhdr) i(vqhdo) i(vqrdec) i(vqrdrv) i(vqwdec) i(vqwdrv)
 save i(vqc0d) i(vqc0p) i(vqc1d) i(vqc1p) i(vqmd) i(vqmp) i(vqwrd)
+stop when time = 57.5n
 run
+option trtol=7
+resume
 
 * ---------------------------------------------------------------- read path waveforms
 set wr_singlescale

@@ -320,6 +320,45 @@ refused "a run too short to settle fails" {
     model_params::settled_blocks $idle_wave {{header 1 {va 1 vb -1}}} 1e-6 0.02
 } "no two whole windows"
 
+# ---------------------------------------------------------------- runs that end once settled
+# idle.sp ends a run at the first bound at which every block's last two
+# windows agree. The part of a waveform up to a time (s):
+proc wave_until {wave end} {
+    set cut [dict create]
+    set times [dict get $wave time]
+    set count 0
+    foreach time $times {
+        if {$time > $end * (1 + 1e-9)} break
+        incr count
+    }
+    dict for {name values} $wave {
+        dict set cut $name [lrange $values 0 [expr {$count - 1}]]
+    }
+    return $cut
+}
+
+# The header and columns agree over the first two windows, so a run ended
+# at 1 us gives what the whole run gives.
+set both {{header 1 {va 1 vb -1}} {column 16 {vc 0.5 va 0.5}}}
+lassign [model_params::settled_blocks [wave_until $idle_wave 1e-6] $both 250e-9 0.02] early_values early_total
+report "run ended at the first agreement gives the header" \
+    [near [dict get $early_values header] [dict get $values header] 1e-9] $early_values
+report "run ended at the first agreement gives the columns" \
+    [near [dict get $early_values column] [dict get $values column] 1e-9] $early_values
+report "run ended at the first agreement gives the sum" [near $early_total 26.5 0.01] $early_total
+
+# A current whose first two windows differ by 4% and whose next two agree
+# within 0.5%: 1 nA once settled. A run ended at 1 us, before the third
+# window, must fail, not give the second window's mean.
+set late_wave [sampled_wave 50e-9 2e-6 {
+    i(ve) {1e-9 * (1 + 0.5 * exp(-$t / 150e-9))}
+}]
+lassign [model_params::settled_blocks $late_wave {{late 1 {ve 1}}} 250e-9 0.02] late_values late_total
+report "current that agrees over the third window" [near $late_total 1.0 0.001] $late_total
+refused "run ended before a current agrees fails" {
+    model_params::settled_blocks [wave_until $late_wave 1e-6] {{late 1 {ve 1}}} 250e-9 0.02
+} "block late: late is still settling at 1e-06 s"
+
 # ---------------------------------------------------------------- wire estimates
 set levels "CWRSEL10 rsel10 0 12f\nCWPCH pch 0 3f\n"
 report "matching estimates pass" \
