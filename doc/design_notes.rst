@@ -321,7 +321,7 @@ one job a core, at most four, and the model block decks run one at a time
 on a machine of two cores. No 2-core run of that form has been made.
 
 1.31 Sleep current was the supply's trapezoidal ringing
-------------------------------------------------------
+-------------------------------------------------------
 
 The sleep bench averaged I(VDD) from 200 to 400 ns with the trapezoidal
 rule, under which the ideal supply's current alternated between about +10
@@ -403,3 +403,707 @@ out about 5 ps slower each. With trtol=1 in bench/model/read.sp the margin
 is 7.3, 16.0, 6.9, 3.0 and 5.0 ps at tt, ss, ff, sf and fs, and the access
 error 2.1, 2.5, 2.0, 4.3 and 3.6% (`signoff sim` of the model bench with
 that deck). The read deck takes about 1.7 times as long.
+
+1.36 Sleep bench's first settling window held one sample
+---------------------------------------------------------
+
+With the sleep bench's step cap raised from 100 ns to 1 us, the run at ff
+stopped in tools/settle.tcl: the window from 1 to 2 us held a single
+sample of the supply current, and the check refuses a window with fewer
+than two. At tt the same deck passed, because its current settles only in
+the 32 to 64 us window, where 1 us steps give dozens of samples. The deck
+now carries a source that only adds breakpoints every 100 ns up to 4 us,
+so the first two windows are sampled as finely as before, and the 1 us
+cap holds after them. The settling check is unchanged.
+
+1.37 Sleep trials depended on the trial before
+----------------------------------------------
+
+sleep.sp runs its four trials on one sequencer, and each trial found the
+sequencer as the trial before left it. A rising sleep that misses its set
+window (the setup trial of a rising sleep, at the rising edge of 21 ns) sets
+sleep_q only at the next falling edge, which was the very edge of the hold
+trial of a falling sleep (26 ns). A falling sleep shortly before that edge
+then found sleep_q still clear and failed for want of the setup trial, not
+of its own hold, in every step where the setup trial failed. The hold trial
+of a falling sleep now comes a cycle later (36 ns), and the hold trial of a
+rising sleep two cycles after it (51 ns), so that each trial finds the state
+it needs whether the trial before passed or failed. sleep.sp runs 53 ns a
+step against 43.
+
+1.38 Sleep races not resolved at the 100 ps step cap
+----------------------------------------------------
+
+A rising sleep is taken through the set window that the rising edge of clk
+closes, and near the edge that window passes only a runt pulse to the set
+input of the sleep_q flop. A falling sleep races the falling edge into the
+same flop. At the 100 ps step cap of sleep.sp, with ngspice's default
+tolerances, the outcome of a trial near its threshold depends on where the
+steps fall, not monotonically on the offset. Single trials of sleep.sp at ss
+(ngspice by hand on the deck with signoff's header of the setup bench) gave
+the results below, each a pass (P) or fail (F) of the trial's own checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Trial, offset (ns)
+     - 100 ps cap
+     - 10 ps or 5 ps cap
+   * - setup of a rising sleep, -0.08 to -0.145
+     - P at -0.08, F at -0.10 to -0.12, P at -0.125 to -0.14, F at -0.145
+     - P at -0.10 and above, F at -0.11 and below (5 ps)
+   * - hold of a rising sleep, 0.02 to 0.14
+     - F at 0.02 to 0.08, P at 0.10 and 0.12, F at 0.14
+     - F at 0.10 and below, P at 0.105 and above (10 ps)
+   * - setup of a falling sleep, 0.06 to 0.13
+     - F at 0.06 and 0.07, P at 0.08 and 0.09, F at 0.10, P at 0.11 up
+     - F at 0.08 and below, P at 0.09 and above (10 ps)
+
+A 25 ps cap gave the 10 ps threshold of the hold trial, at 2.3 times the
+cost of a trial, and reltol=3e-5 at the 100 ps cap came within 5 ps of the
+rising thresholds with twice the time points. The sleep figures of both the
+old and the new bench therefore move by tens of picoseconds with the order
+in which a search meets its offsets: setup_sleep at ss read 0.0996, 0.0878
+and 0.1282 ns in the three runs of note 2.5, against a threshold
+between 0.08 and 0.09 ns at the 10 ps cap. Every sleep figure stays far
+inside its limit, but the 1% rule cannot be judged on them until sleep.sp
+resolves the races, which would add about 40% to the setup bench. The item
+stays on signoff/pending as setup-sleep-resolution.
+
+2. Cuts of simulation cost
+==========================
+
+Each note below records a change of step cap, pattern or run length made
+to fit the sign-off into a two-core CI machine, with the figures of the
+rows that read the changed bench at every corner they name, before and
+after. The "before" figures are those of the ``.ci/run`` of commit 260845b
+(datasheet section 6), whose simulated decks equal those of the commit
+before the cut. A change is kept only where no signed-off figure moves by
+more than 1% of its row's limit. CPU minutes are user time of one
+`signoff sim` run on the 8-core machine with other runs beside it.
+
+2.1 Sleep bench at a 1 us step cap
+----------------------------------
+
+Once asleep nothing in the macro switches, so the sleep bench now caps its
+step at 1 us instead of 100 ns, with a 100 ns grid of breakpoints over the
+first 4 us (note 1.36). `signoff sim` of the sleep bench gave the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt before
+     - tt after
+     - ff before
+     - ff after
+   * - i_sleep_na, worse pattern (all 0s)
+     - 14.99
+     - 14.90
+     - 4409
+     - 4410
+   * - all 1s (nA)
+     - 13.28
+     - 13.30
+     - 3440
+     - 3440
+   * - CPU minutes
+     - 10.8
+     - 2.9
+     - about 11
+     - 3.1
+
+The rows sleep_current (tt, limit 200 nA) and sleep_current_hot (ff, 5,000
+nA) moved by 0.09 and 0.7 nA, against 2 and 50 nA allowed.
+
+2.2 Macro bench in 14 clock edges
+---------------------------------
+
+The macro bench ran 21 edges over 482 ns. Its schedule now runs 14 edges
+over 280 ns and stops at the rising edge that bounds its last read's
+sample. It keeps every check and figure: two writes and a read before a
+sleep entered and left with the clock stopped high for 70 ns, the dropped
+operation of the waking edge, the first read after each wake with a write
+in the same cycle and every bit toggling, the race edge with the cycles
+before and after it as they were (a write of w21 and a read of w10, then a
+write of w10 and a read of ~P from w0, then the read address of w31), the
+sleep risen 1.5 ns before an edge, and a wake released 0.3 ns past a
+falling edge. The clock now stops low for 60 ns instead of 200 ns, which
+still leaves VDDP at 0.06 to 0.11 mV at the release. The storage checks
+now probe bits 0 and 7 of all four written words and check the bit each
+holds as well as its levels, because two of the words written last are
+read back by no cycle. A first cut without writes in the first cycles after
+the wakes read 9 and 15 ps faster at ss and sf than before, because those
+writes load VDDP in the slowest reads, so they were put back. The table
+below gives the final schedule's figures from `signoff sim` of the macro
+bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Figure, before / after
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - errors
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - t_access_ns
+     - 1.111 / 1.116
+     - 1.737 / 1.741
+     - 0.8429 / 0.8421
+     - 1.429 / 1.416
+     - 1.053 / 1.053
+   * - t_wake_ns
+     - 25.82 / 25.83
+     - 26.45 / 26.45
+     - 25.56 / 25.56
+     - 26.13 / 26.12
+     - 25.77 / 25.77
+   * - m_pch_off_ps
+     -
+     -
+     - 198.3 / 198.3
+     -
+     - 229.9 / 229.9
+   * - m_pch_on_ps
+     -
+     -
+     - 125.1 / 125.1
+     -
+     - 150.0 / 150.0
+   * - m_write_hold_ps
+     -
+     -
+     - 169.2 / 169.2
+     -
+     - 196.2 / 196.2
+   * - m_latch_ps
+     -
+     -
+     - 379.7 / 379.7
+     -
+     - 444.3 / 444.3
+   * - m_decode_ps
+     -
+     -
+     - 285.9 / 285.7
+     -
+     - 337.2 / 336.9
+   * - CPU minutes
+     - 9.8
+     - 8.8
+     - 8.5
+     - 11.4
+     - 8.3
+
+The largest moves are 13 ps of access at sf (35 ps allowed), 0.02 ns of
+wake (0.3 ns allowed) and 0.3 ps of race margin (1 ps allowed). The access
+at sf and tt is slightly lower because the old schedule's slowest read, in
+its second round of writes, is not repeated. Before the cut a run cost
+about 13.6 CPU minutes with five at once, and the CPU minutes above were
+taken with up to four other runs on the machine.
+
+2.3 Fast bench in six edges
+---------------------------
+
+The fast bench ran seven operations at 150 MHz over ten edges. It now
+writes three words and reads each back in the next cycle, the last two
+reads toggling every bit, and stops at the edge that bounds its last
+sample, six edges in all. Its row fast_clock counts errors, which stay 0
+at tt, and its access came out at 1.108 ns. It costs 3.1 CPU minutes
+against 6.7.
+
+2.4 Power bench stops at its window's end
+-----------------------------------------
+
+The power bench averages the supply current from its first active edge to
+its last rising edge, and ran 1 ns past it. It now stops at that edge, so
+the window and its samples are unchanged: p_active_mw is 0.6324 mW at tt
+before and after, and a run costs 3.9 CPU minutes against 4.4.
+
+2.5 Setup bench without the sequencer's wake
+--------------------------------------------
+
+The setup bench cost 13.9 CPU minutes for ss and ff, 84% of it in
+latches.sp. Every step woke the whole sequencer on a short clock before the
+first trial, 12 ns of 52 with eight clock edges, and the sequencer's 477
+transistors were a third of the deck. latches.sp now leaves the sequencer
+out. ready and pch hold still while the macro is awake, so the sequencer's
+own output buffers (sky130_fd_sc_hd__buf_4 and buf_2) drive them from held
+inputs, and its four cells on clk (clkinv_1, dlrtn_1, dfrtp_1, or2b_1) stay
+as its clock load, tied as when awake. scripts/setup_search.tcl compares
+every cell on clk, ready and pch with the sequencer netlist and stops when
+they differ, so a new synthesis cannot leave the deck behind. The first
+trial edge comes 3 ns after the operating point.
+
+A window trial now keeps its pin at the starting level from half a period
+before the edge, where the trial before it ends, and no longer returns it 3
+ns either side of the edge. In the cyclic order of kinds every trial ends at
+the level that the next one starts from, so each pin changes once a cycle,
+at its trial. Each kind bisects its own bracket: setup from -1.5 to 2.3 ns
+and hold from -0.75 to 0.5 ns, each at least 0.2 ns wider than every figure
+at ss and ff. Eight steps then resolve 14.8 ps of setup and 4.9 ps of hold,
+against 19.5 ps for both before, which was coarser than 1% of either limit.
+The script derives the number of steps from the brackets and 1% of each
+limit, and a search that leaves its bracket still stops the bench.
+
+The table below compares the figures of the sign-off run of commit 260845b
+(eight steps of 19.5 ps), the same code rerun with eleven steps (2.4 ps, the
+scripts of commit 98556c8 with only the step count changed, run by `tclsh`
+with signoff's environment of the setup bench), and the new bench
+(`signoff sim` of the setup bench), each at ss and ff. The change column is the new
+figure less the eleven-step one. Every figure is within 1% of its limit of
+the eleven-step run (15 ps for setup, 5 ps for hold) except setup_sleep at
+ss, whose figure is not resolved at the step cap of either bench (see the
+note on the sleep races). The setup figures sit about 10 ps above the
+eleven-step run because an answer is the passing end of a 14.8 ps bracket.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 10 12 12 12 10
+
+   * - Figure (ns)
+     - ss, 8 steps
+     - ss, 11 steps
+     - ss, new
+     - change (ps)
+     - ff, 8 steps
+     - ff, 11 steps
+     - ff, new
+     - change (ps)
+   * - setup_raddr
+     - 0.1031
+     - 0.0909
+     - 0.1014
+     - 10.5
+     - 0.0291
+     - 0.0267
+     - 0.0315
+     - 4.8
+   * - hold_raddr
+     - 0.0959
+     - 0.0790
+     - 0.0765
+     - -2.5
+     - 0.0529
+     - 0.0459
+     - 0.0482
+     - 2.3
+   * - setup_waddr
+     - -0.0335
+     - -0.0507
+     - -0.0470
+     - 3.7
+     - -0.0490
+     - -0.0539
+     - -0.0428
+     - 11.1
+   * - hold_waddr
+     - 0.2328
+     - 0.2230
+     - 0.2231
+     - 0.1
+     - 0.1310
+     - 0.1289
+     - 0.1312
+     - 2.3
+   * - setup_din
+     - 0.5724
+     - 0.5651
+     - 0.5769
+     - 11.8
+     - 0.1859
+     - 0.1688
+     - 0.1804
+     - 11.6
+   * - hold_din
+     - -0.0411
+     - -0.0557
+     - -0.0607
+     - -5.0
+     - -0.0258
+     - -0.0258
+     - -0.0256
+     - 0.2
+   * - setup_we
+     - -0.0146
+     - -0.0171
+     - -0.0030
+     - 14.1
+     - -0.0497
+     - -0.0497
+     - -0.0434
+     - 6.3
+   * - hold_we
+     - 0.2137
+     - 0.2113
+     - 0.2138
+     - 2.5
+     - 0.1314
+     - 0.1195
+     - 0.1171
+     - -2.4
+   * - setup_sleep
+     - 0.0996
+     - 0.0878
+     - 0.1282
+     - 40.4
+     - 0.0636
+     - 0.0467
+     - 0.0567
+     - 10.0
+   * - hold_sleep
+     - 0.1565
+     - 0.1491
+     - 0.1467
+     - -2.4
+     - 0.0178
+     - 0.0111
+     - 0.0137
+     - 2.6
+
+Run at the same time on the same machine, the old bench took 7.14 and 6.76
+CPU minutes at ss and ff (13.9 together, 1.10 GB peak), and the new bench
+4.78 and 4.50 (9.28 together, 0.84 GB peak). The six minutes of the plan's
+budget are not reached. Of a new step at ss, latches.sp takes about 2,500
+Newton iterations and sleep.sp about 3,500, so sleep.sp is now about a third
+of the time, and each further step of either deck costs what a bisection
+step needs: four trial cycles of latches.sp and one trial sequence of
+sleep.sp.
+
+One step of latches.sp with every hold trial at 0.2175 ns was run at ss with
+the 100 ps cap and with a 10 ps cap, for the old deck and the new one
+(ngspice through the setup script with signoff's environment). At 10 ps the
+two decks agree within 0.5 ps on the latch clocks: wle rises 147.0 and 147.3
+ps after clk and the read decoder's lclkd 162.7 and 162.8 ps. At the 100 ps
+cap the old deck gave 142.2 and 156.8 ps, 5 ps early, and the new deck 148.1
+and 161.6 ps. The hold trial of we at 0.2175 ns passed only in the old deck
+at the 100 ps cap and failed in the other three runs. The hold figures of
+the latches therefore carry a few picoseconds of the step placement in
+either deck, which is the size of 1% of the hold limit.
+
+2.6 Write bench at a 500 ps step cap
+------------------------------------
+
+The write bench ran at ngspice's default truncation tolerance (trtol=7)
+with a 50 ps step cap. It now runs at trtol=2 with a 500 ps cap, which only
+bounds the stretches between edges, where no node that the checks read
+moves, and reads VDD from its source instead of from a separate operating
+point run. The table below gives the nominal write margin at each corner
+(`signoff sim` of the write bench, before and after side by side).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - write_margin_ns
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - before
+     - 5.0415
+     - 5.0062
+     - 5.0601
+     - 5.0203
+     - 5.0427
+   * - after
+     - 5.0374
+     - 5.0074
+     - 5.0551
+     - 5.0218
+     - 5.0366
+
+The nominal write trip stays 0.35, 0.30, 0.40, 0.45 and 0.30 VDD at tt, ss,
+ff, sf and fs, and errors stay 0 everywhere. Over the 20 samples the worst
+margin moved from 4.9989 to 4.9982 ns at sf and from 5.0325 to 5.0276 ns at
+fs, no sample's margin moved by more than 11.5 ps (18 ps allowed), and the
+worst trip stays 0.35 VDD at sf and 0.25 VDD at fs. One sample's trip moved
+from 0.40 to 0.45 VDD (sf, sample 11), because the check reads the trip
+cell at the first time point after the select turns off, which now comes
+later. The 45 runs took 12.9 CPU minutes against 17.2 for the old deck in
+the same loaded session, where the plan's figure was 16.5.
+
+2.7 Decoder bench at four times the truncation error
+----------------------------------------------------
+
+The decoder bench stepped both banks through all 32 words in 35 cycles at
+the default truncation error (trtol=7) and a 200 ps step cap, 23,700 Newton
+iterations and 3 minutes a corner at ss. Its row reads only the count of
+wrong select levels, each compared with 0.9 or 0.2 VDDP. The bench now runs
+at trtol=28 with a 1 ns cap, starts its clock at 2 ns instead of 10 ns, and
+puts the cycles of ready low and we low before the last two words, whose
+cycles show that both banks recover, so 34 cycles cover every word of both
+banks. The table below gives both runs (`signoff sim` of the decoder bench
+at each corner, the two run side by side). The printed delays and the
+highest level of a select that must stay low are not rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - ss, before
+     - ss, after
+     - ff, before
+     - ff, after
+     - fs, before
+     - fs, after
+   * - errors (decoder_select)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - t_rsel_ns
+     - 0.5987
+     - 0.6019
+     - 0.3313
+     - 0.3587
+     - 0.3716
+     - 0.3935
+   * - t_wsel_ns
+     - 0.5669
+     - 0.5695
+     - 0.3202
+     - 0.3369
+     - 0.3558
+     - 0.3759
+   * - v_off_peak (mV)
+     - 1.51
+     - 1.07
+     - 2.59
+     - 1.49
+     - 2.87
+     - 1.78
+   * - CPU minutes
+     - 2.97
+     - 1.52
+     - 2.70
+     - 1.88
+     - 3.00
+     - 1.87
+
+The delays at ff and fs come out up to 8% later and the few millivolts of
+coupling on the idle selects 40% lower, so the bench no longer times the
+selects to better than 10%. To check that the coarser steps still count a
+bad decode, the ff deck was run with its address hold cut from 0.5 ns to
+0.05 and 0.03 ns, at and inside the address latches' own hold. At trtol=7
+with the 200 ps cap it counted 92 and 113 errors, and at trtol=28 with the 1
+ns cap 93 and 116. The three corners took 8.67 CPU minutes before and 5.27
+after (0.91 GB peak both), short of the five of the plan.
+
+2.8 Model rows read the model bench, and model_check runs at ss alone
+---------------------------------------------------------------------
+
+model_check ran the model's block simulations and the model at every
+corner, 22 CPU minutes in all, only so that the select driver fault had a
+bench without the whole-macro reference, and the fault reran it at every
+corner although it is caught at ss alone. The model's own rows
+(model_read_access, model_wake, model_function and model_hold) now read the
+model bench, which prints the same figures at every corner, and model_check
+has one row of its own, model_check_access, which holds the model's access
+within 3.5 ns at ss. The fault seldrv_pullup_long is aimed at that row. In a
+copy of the tree with the patch applied, ``signoff sim`` of model_check at
+ss gave 3.652 ns against the limit of 3.5 ns, and the unpatched bench gave
+1.669 ns. ``make model-params`` still runs model_check at every corner,
+because ``signoff sim`` runs a bench at the corner it is given, and its run
+folder can now be chosen with PARAMS_OUT.
+
+2.9 Model read deck at the default truncation tolerance after its timed reads
+-----------------------------------------------------------------------------
+
+The read block deck ran 85 ns at trtol=1 (note 1.35), the larger part of
+its corner's block simulations. It now runs at trtol=1 up to 57.5 ns,
+2.5 ns after the edge of the last timed read, and the two write cycles
+after that at the default of 7, switched by ngspice's option command at a
+pause of the run. Up to 57.5 ns the run takes exactly the steps it took
+before, so every timed read of every bit at every corner gave the same
+access and hold to five digits as the deck of commit 260845b (``signoff
+sim`` of model_check at each corner with both decks). The idle and read
+charge windows end before 57.5 ns and did not move. The write energy, which
+no row reads, moved as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - e_write_pj
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - trtol=1 throughout
+     - 1.914
+     - 1.541
+     - 2.564
+     - 1.476
+     - 2.581
+   * - default after 57.5 ns
+     - 1.937
+     - 1.516
+     - 2.639
+     - 1.430
+     - 2.662
+
+The model bench's rows then gave the same figures as the run of commit
+260845b in datasheet section 6, at every corner, as the table below gives
+(``signoff sim`` of the model bench at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (figure)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - model_access (access_error_pct)
+     - 2.116
+     - 2.476
+     - 2.004
+     - 4.281
+     - 3.598
+   * - model_read_access (model_access_ns)
+     - 1.084
+     - 1.669
+     - 0.826
+     - 1.362
+     - 1.013
+   * - model_wake (model_wake_ns)
+     - 25.984
+     - 26.569
+     - 25.726
+     - 26.262
+     - 25.913
+   * - model_function (model_errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - model_hold (hold_margin_ns)
+     - 0.00728
+     - 0.01599
+     - 0.00686
+     - 0.00303
+     - 0.00502
+
+Three cheaper decks were run first and dropped, because each moved the
+model's access by more than 0.1 points of access error at one corner. With
+the wake at the default of 7 as well, up to 0.5 ns before the first timed
+edge, the first read after the wake came out 2.7 ps slower at sf (1.3644
+against 1.3617 ns) and 1.2 ps slower at fs, which moves the access error at
+sf by 0.14 points. With trtol=1 only from 0.5 ns before to 2.5 ns after
+each timed edge, and with bits 1 to 7 as one merge instance of m=7 (trtol=1
+throughout), the model's access at ss came out at 1.663 and 1.665 ns
+against 1.669 ns, 0.35 and 0.23 points of access error. The deck of commit
+260845b gives the third read at ss 5.6 ps slower than the first, and either
+change takes most of that away, so the timed reads carry a few picoseconds
+of numerical uncertainty, more than the 1 ps that 0.1 points of access
+error allow at ff. Those decks took 80 to 116 s at tt or ss, against
+170 to 180 s for this one and 190 to 205 s for the deck of commit 260845b,
+each run beside one other block run.
+
+2.10 Idle deck ends once its currents have settled
+--------------------------------------------------
+
+The standby run of the idle block deck integrated 256 us at every corner.
+It now pauses every 20 time points and ends at the first bound of the
+doubling windows from 2 us at which the last two windows of every block
+agree within 1.9%, a hair inside the 2% of tools/settle.tcl, which still
+judges the written waveform. The pause is ngspice's ``stop after``, which
+sets no breakpoint. A pause at a given time (``stop when``) sets one, and
+the restart after it put spikes of up to 6.8 uA into the sequencer's meter
+at ff, so that its standby current no longer settled by 256 us, and a
+header current of 11 pA at sf rang past its mean. The operating points of
+the sleep runs also skip ngspice's direct Newton attempt (noopiter), which
+failed after its 100 iterations every time before gmin stepping found the
+point. The sleep runs give the same currents as before. ``signoff sim`` of
+model_check at each corner gave the standby figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Standby run
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - end (us), before
+     - 256
+     - 256
+     - 256
+     - 256
+     - 256
+   * - end (us), now
+     - 47.4
+     - 139.7
+     - 11.7
+     - 256
+     - 25.4
+   * - i_standby_na, before
+     - 71.858
+     - 4.9292
+     - 35668.88
+     - 4.9173
+     - 15788.97
+   * - i_standby_na, now
+     - 71.861
+     - 4.9256
+     - 35668.99
+     - 4.9537
+     - 15789.01
+
+At sf the decoders and select drivers draw 145 to 190 pA each in standby,
+and the run with pauses gave them up to 12% more (the read select driver
+0.1638 against 0.1461 nA) and the sum 0.7% more, which shows how far the
+settled figure is resolved there. No row reads it.
+
+Three other forms were run and dropped. A standby run from the operating
+point, not from the initial conditions (uic), took 27,000 iterations at ss
+and left a column drawing 318 nA. Both sleep patterns in one run, with the
+even column and the merge holding 1s and the odd column and a second merge
+holding 0s, tripled the run's time points after 1 us and had not finished
+after 10 CPU minutes. The standby run without the reset that precedes it
+settled to the same currents at tt, ss and ff, but not by 256 us at sf,
+where the header's 11 pA moved by 2.3% between the last two windows.
+
+2.11 Cost of the model benches
+------------------------------
+
+The block simulations of model_check at tt, with the decks of commit
+260845b and with these, run at the same time beside each other, took 274
+and 245 s of CPU time. The read deck took 189 and 171 s and the idle deck
+85 and 67 s of wall time. The plan's budget
+of 1.5 CPU minutes a corner for the block simulations is not met. A deck
+load costs about 15 s and a reset about 7 s before its first time point
+(ngspice's subcircuit and parameter expansion of the kit's models), a
+Newton iteration of the read deck about 13 ms, and the read deck must keep
+its first 57.5 ns as they are to hold the model's access within 0.1 points
+of access error. With the cheaper read decks above the block simulations
+would still take 2.5 to 3 minutes a corner.
+
+The model bench at the five corners took 490, 470, 433, 524 and 446 s of
+CPU time at tt, ss, ff, sf and fs (39.4 minutes, peak 4.05 GB), of which
+the whole-macro reference took 198 to 264 s of wall time (18.8 minutes in
+all). Before, model_check's 21.6 minutes at five corners and the same
+reference come to about 40 minutes, and the CI run of commit 260845b
+summed 45.3 minutes of wall time for the model bench, so its budget of
+28 minutes is not met either. model_check at ss took 254 s (4.2 minutes,
+peak 1.97 GB) against 21.6 minutes at five corners before, and the select
+driver fault took 268 s at ss against a run at every corner before.
