@@ -90,7 +90,9 @@ The cost of sign-off was cut bench by bench to fit CI on a two-core
 machine, with no check, corner, mismatch sample, row or fault dropped, and
 each cut was kept only where the figures of the rows that read its bench
 moved by less than 1% of their limits at every corner they name (design
-notes section 2). The table below gives each bench's runs, its CPU minutes
+notes section 2). The one exception is setup_sleep at ss, which the setup
+bench's sleep deck does not resolve to 1% of its limit before or after the
+cut, and which stays on signoff/pending (design note 1.38). The table below gives each bench's runs, its CPU minutes
 before the cut (the summed wall time of its runs in the `.ci/run` of commit
 260845b, one core each, five at once), its CPU minutes after the cut (the
 summed user time of `signoff sim` runs of each bench on this 8-core
@@ -109,19 +111,20 @@ budget of the plan.
 | decoder | 3 | 8.7 | 5.3 | 0.91 | 5 |
 | noise and droop | 12 | 4.0 | not cut | 0.36 | 4 |
 | flow and logic | 2 | 3.3 | not cut | | 3 |
-| faults | 3 | about 26 | about 7 | 4.05 | 6 |
+| faults | 3 | about 26 | about 7 | 1.97 | 6 |
 
 The benches now add up to about 145 CPU minutes against the 132 that the
 plan gives them. The macro bench runs 14 clock edges instead of 21, the
 sleep bench steps 1 us once asleep, the fast bench writes three words and
 reads them back, and the model's own rows read the model bench, so
-model_check and the model fault run at ss alone. Four budgets are not met.
-The model bench's read block deck must take its first 57.5 ns exactly as
+model_check and the model fault run at ss alone. The model, model_check
+and setup benches miss their budgets by 2 to 11 minutes, and the write and
+decoder benches and the faults by about a minute each. The model bench's
+read block deck must take its first 57.5 ns exactly as
 before to hold the model's access error within 0.1 points, and its block
 simulations take about 4 minutes a corner against 1.5 (design note 2.11).
 The setup bench no longer wakes the sequencer in each step, but its sleep
-deck is now a third of its time (note 2.5). The write and decoder benches
-are within a minute of their budgets.
+deck is now a third of its time (note 2.5).
 
 No `.ci/run` pinned to two cores was made of this cut. From the figures
 above, with the faults, the build, the unit tests and the plots run one
