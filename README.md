@@ -128,8 +128,9 @@ deck is now a third of its time (note 2.5).
 
 No `.ci/run` pinned to two cores was made of this cut. From the figures
 above, with the faults, the build, the unit tests and the plots run one
-after another, a two-core run would take about 80 minutes. A `.ci/run` of
-commit d5fb7fb on a fresh clone with an empty HOME on this 8-core machine
-passed the build and every unit test, but its `signoff run` shared the
-machine with a second copy of itself, ran out of memory, and lost two
-macro runs to the kernel, so it gave no verdict and no wall time.
+after another, a two-core run would take about 80 minutes. The `.ci/run`
+of commit 25543d6 (the code of this cut) on a fresh clone with an empty
+HOME on this 8-core machine passed every unit test and ended SIGNOFF PASS
+on both configurations in 2,097 s (35 minutes): signoff/lobrf.toml passed
+all 42 items of its specification check in 1,802 s and its 3 faults in
+258 s.
