@@ -11,8 +11,9 @@ taken and the test or run of this project that covers it. Rows 1 to 13 come
 from the first round, rows 14 to 18 from the second, rows 19 to 27 from
 the review of the first cut, rows 28 to 44 from the review of the
 signed-off macro and the plan for the modes (read port B and the second
-segment), and rows 45 to 53 from the review of the measured figures and
-the cost of CI. The modes are not built yet, so rows 30, 32 to 36 and 53
+segment), rows 45 to 53 from the review of the measured figures and
+the cost of CI, and row 54 from a whole-macro run of a withdrawn sleep
+request. The modes are not built yet, so rows 30, 32 to 36 and 53
 name no run of them. A run named here is a
 bench of signoff/lobrf.toml or a make target.
 
@@ -432,3 +433,9 @@ bench of signoff/lobrf.toml or a make target.
      - lobrf_2r's budget is 55 CPU minutes, and the total with it 191.
      - none yet, because lobrf_2r is not built; its two-core `.ci/run` will
        cover it.
+   * - 54
+     - A sleep withdrawn in a high phase and raised just after the next edge
+       set the clamps during that edge's read at ss.
+     - moderate
+     - The datasheet requires sleep to stay high until taken.
+     - no bench runs the sequence.
