@@ -471,6 +471,36 @@ inside its limit, but the 1% rule cannot be judged on them until sleep.sp
 resolves the races, which would add about 40% to the setup bench. The item
 stays on signoff/pending as setup-sleep-resolution.
 
+1.39 Power window's last cycle presented no operation
+-----------------------------------------------------
+
+The power bench averages the supply current over the four cycles from 40
+to 80 ns, each launching a read and a write. Its stimulus presented an
+idle cycle (we low, addresses and data at 0) 1 ns after the last of those
+edges, so the window's last cycle lacked the input, latch and decode
+activity that every cycle of a steady stream has. The current of the deck
+of the ``.ci/run`` of commit 1a5dc09 at tt, written out by ngspice by hand,
+showed that cycle's falling-edge pulse at 1.1 mA against 1.9 mA in the
+other three, and cycle means of 0.360, 0.365, 0.365 and 0.316 mA, so
+p_active_mw read about 3% low. The bench now presents a fifth operation in
+that cycle, continuing the pattern, and stops one edge later so that the
+fifth read is checked too; the window is unchanged. `signoff sim` of the
+power bench at tt gave 0.6539 mW against 0.6324, with errors 0.
+
+1.40 Sleep current steps at the breakpoint grid
+-----------------------------------------------
+
+Plotted from the sleep bench's current files of the ``.ci/run`` of commit
+1a5dc09, the sleep current at tt jumps at each 100 ns breakpoint of the
+grid of note 1.36 and falls back within a few steps: by up to 7.5 nA on
+30 nA at 1 us and about 1 nA by 4 us, and about 1 nA on 4.4 uA at ff.
+Gear restarts at first order with a small step at each breakpoint, and no
+node of the macro switches there, so the jumps are the integration's and
+not the circuit's. After 4 us the current decays smoothly with no ringing
+at both corners and in both patterns. At tt the figures come from the 64
+to 128 us windows, past the grid; at ff they come from the 2 to 4 us
+window, where the jumps are under 0.05% of the current. The grid is kept.
+
 2. Cuts of simulation cost
 ==========================
 
@@ -627,9 +657,10 @@ against 6.7.
 -----------------------------------------
 
 The power bench averages the supply current from its first active edge to
-its last rising edge, and ran 1 ns past it. It now stops at that edge, so
-the window and its samples are unchanged: p_active_mw is 0.6324 mW at tt
-before and after, and a run costs 3.9 CPU minutes against 4.4.
+its last rising edge, and ran 1 ns past it. It then stopped at that edge, so
+the window and its samples were unchanged: p_active_mw was 0.6324 mW at tt
+before and after, and a run cost 3.9 CPU minutes against 4.4. Note 1.39
+later added one cycle after the window.
 
 2.5 Setup bench without the sequencer's wake
 --------------------------------------------

@@ -609,14 +609,18 @@ write_deck fast "lobrf fast bench: writes and reads at 150 MHz" $text
 # ---------------------------------------------------------------- power
 # A read and a write every cycle, with alternating data and addresses.
 # The four written words start with the complement of what is written, so
-# every write flips all eight cells, and every read toggles dout.
+# every write of the window flips all eight cells, and every read toggles
+# dout. The window runs over the four operations' cycles. A fifth operation
+# is presented in the last of them, as in a steady stream, and runs after
+# the window; the last edge bounds its read's sample.
 set contents [dict create 0 $n 31 $p 10 $n 21 $p]
-lassign [short_schedule 10.0 [list 1 0 $p 10  1 31 $n 0  1 10 $p 31  1 21 $n 10]] edges sleep
+lassign [short_schedule 10.0 [list 1 0 $p 10  1 31 $n 0  1 10 $p 31  1 21 $n 10  1 0 $p 21]] edges sleep
 set from [dict get [lindex $edges 2] rise]
-set to   [dict get [lindex $edges end] rise]
+set to   [dict get [lindex $edges end-1] rise]
+set stop [dict get [lindex $edges end] rise]
 set text [stimulus $edges $sleep plain 0]
 append text [contents_ic $contents $p]
-append text [string map [list @STOP@ $to] {
+append text [string map [list @STOP@ $stop] {
 * Gear integration: with the trapezoidal rule the supply current swings by
 * about +/-115 uA on every step in the quiet part of each cycle, and the
 * average reads 0.8% high.
