@@ -485,7 +485,11 @@ other three, and cycle means of 0.360, 0.365, 0.365 and 0.316 mA, so
 p_active_mw read about 3% low. The bench now presents a fifth operation in
 that cycle, continuing the pattern, and stops one edge later so that the
 fifth read is checked too; the window is unchanged. `signoff sim` of the
-power bench at tt gave 0.6539 mW against 0.6324, with errors 0.
+power bench at tt gave 0.6539 mW against 0.6324, with errors 0, as did the
+``.ci/run`` of commit b32d2da pinned to two cores. Its deck, with the
+current written out in the same way, gives cycle means of 0.360, 0.365,
+0.365 and 0.363 mA, and each cycle's current falls below 4 uA in the last
+nanosecond before the next edge.
 
 1.40 Sleep current steps at the breakpoint grid
 -----------------------------------------------

@@ -35,7 +35,7 @@ that its row names, from the `.ci/run` of commit 260845b (datasheet section
 | Wake to first read, worst release phase | 26.45 ns | ss | at most 30 ns |
 | Sleep current, settled | 14.99 nA | tt | at most 200 nA |
 | Sleep current, settled | 4,409 nA | ff | at most 5,000 nA (stretch) |
-| Active power, a read and a write every cycle | 0.632 mW | tt | at most 2 mW |
+| Active power, a read and a write every cycle (`.ci/run` of commit b32d2da, design note 1.39) | 0.654 mW | tt | at most 2 mW |
 | Noise margin, worst of 10 mismatch samples | 0.468 VDD | ff | at least 0.20 VDD |
 | Bitline droop after 1 us | 0.039 mV | ff | at most 20 mV |
 | Input setup, worst class (din) | 0.572 ns | ss | at most 1.5 ns |
@@ -96,29 +96,32 @@ cut, and which stays on signoff/pending (design note 1.38). The table below give
 before the cut (the summed wall time of its runs in the `.ci/run` of commit
 260845b, one core each, five at once), its CPU minutes after the cut (the
 summed user time of `signoff sim` runs of each bench on this 8-core
-machine, with up to four other runs beside them), its peak memory and the
+machine, with up to four other runs beside them), its minutes on two cores
+(the summed wall time of its runs in the `.ci/run` of commit b32d2da
+pinned to two cores, two runs at once, whose power bench runs one cycle
+more than in the After column, design note 1.39), its peak memory and the
 budget of the plan.
 
-| Bench | Runs | Before | After | Peak (GB) | Budget |
-|---|---|---|---|---|---|
-| macro | 5 | 68.1 | 46.8 | 4.05 | 51 |
-| model, with its reference | 5 | 45.3 | 39.4 | 4.05 | 28 |
-| model_check | 1 (ss) | 25.8 (5 runs) | 4.2 | 1.97 | 2 |
-| sleep | 2 | 21.6 | 6.0 | 4.05 | 7 |
-| fast and power | 2 | 11.1 | 7.0 | 4.05 | 8 |
-| setup | 2 | 13.2 | 9.3 | 0.84 | 6 |
-| write | 45 | 16.5 | 12.9 | 0.60 | 12 |
-| decoder | 3 | 8.7 | 5.3 | 0.91 | 5 |
-| noise and droop | 12 | 4.0 | not cut | 0.36 | 4 |
-| flow and logic | 2 | 3.3 | not cut | | 3 |
-| faults | 3 | about 26 | about 7 | 1.97 | 6 |
+| Bench | Runs | Before | After | Two cores | Peak (GB) | Budget |
+|---|---|---|---|---|---|---|
+| macro | 5 | 68.1 | 46.8 | 39.3 | 4.05 | 51 |
+| model, with its reference | 5 | 45.3 | 39.4 | 30.2 | 4.05 | 28 |
+| model_check | 1 (ss) | 25.8 (5 runs) | 4.2 | 2.9 | 1.97 | 2 |
+| sleep | 2 | 21.6 | 6.0 | 6.0 | 4.05 | 7 |
+| fast and power | 2 | 11.1 | 7.0 | 7.1 | 4.05 | 8 |
+| setup | 2 | 13.2 | 9.3 | 5.5 | 0.84 | 6 |
+| write | 45 | 16.5 | 12.9 | 9.0 | 0.60 | 12 |
+| decoder | 3 | 8.7 | 5.3 | 3.3 | 0.91 | 5 |
+| noise and droop | 12 | 4.0 | not cut | 1.8 | 0.36 | 4 |
+| flow and logic | 2 | 3.3 | not cut | 2.8 | | 3 |
+| faults | 3 | about 26 | about 7 | 3.1 (wall, one at a time) | 1.97 | 6 |
 
-The benches now add up to about 145 CPU minutes against the 132 that the
-plan gives them. The macro bench runs 14 clock edges instead of 21, the
+In the After column the benches add up to about 145 CPU minutes against
+the 132 that the plan gives them. The macro bench runs 14 clock edges instead of 21, the
 sleep bench steps 1 us once asleep, the fast bench writes three words and
 reads them back, and the model's own rows read the model bench, so
-model_check and the model fault run at ss alone. The model, model_check
-and setup benches miss their budgets by 2 to 11 minutes, and the write and
+model_check and the model fault run at ss alone. In that column the
+model, model_check and setup benches miss their budgets by 2 to 11 minutes, and the write and
 decoder benches and the faults by about a minute each. The model bench's
 read block deck must take its first 57.5 ns exactly as
 before to hold the model's access error within 0.1 points, and its block
@@ -126,11 +129,14 @@ simulations take about 4 minutes a corner against 1.5 (design note 2.11).
 The setup bench no longer wakes the sequencer in each step, but its sleep
 deck is now a third of its time (note 2.5).
 
-No `.ci/run` pinned to two cores was made of this cut. From the figures
-above, with the faults, the build, the unit tests and the plots run one
-after another, a two-core run would take about 80 minutes. The `.ci/run`
-of commit 25543d6 (the code of this cut) on a fresh clone with an empty
-HOME on this 8-core machine passed every unit test and ended SIGNOFF PASS
-on both configurations in 2,097 s (35 minutes): signoff/lobrf.toml passed
-all 42 items of its specification check in 1,802 s and its 3 faults in
-258 s.
+On two cores the benches add up to about 111 CPU minutes, and only the
+model and model_check benches miss their budgets, by 2.2 and 0.9 minutes.
+The `.ci/run` of commit b32d2da pinned to two cores (`taskset -c 0,1`),
+on a fresh clone beside a copy of shared/ with an empty HOME and CI=true
+on this 8-core machine, passed every unit test and ended SIGNOFF PASS on
+both configurations in 3,456 s of wall time (57.6 minutes, against the
+plan's 80 for lobrf and CI's 120): signoff/lobrf.toml passed all 42 items
+of its specification check in 3,245 s and its 3 faults in 188 s, and
+signoff/lobrf_column.toml took under half a minute. The same run of
+commit 1a5dc09, before the power bench's change, took 3,571 s. The
+`.ci/run` of commit 25543d6 on eight cores took 2,097 s (35 minutes).
